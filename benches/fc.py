@@ -1,0 +1,32 @@
+import sys
+
+import lowpass
+import measure
+
+
+def main():
+    code, fc = lowpass.search_code()
+    trim = measure.trim_figures(fc)
+
+    log = lowpass.ngspice(lowpass.deck("fc", code), "fc")
+    record = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
+    figures = measure.ac_figures(record.scale, record.vectors["v(out)"], at_frequency=1e6)
+    temperatures = lowpass.analysis_temperatures(log)
+
+    print(f"point at {temperatures} C, search at {lowpass.SEARCH_TEMP} C and {lowpass.SEARCH_VDD} V")
+    lowpass.report("code", code)
+    for index, value in enumerate(fc):
+        lowpass.report(f"fc_code{index:02d}_mhz", value / 1e6)
+    lowpass.report("trim_span", trim.span)
+    lowpass.report("trim_step_pct", trim.step_pct)
+    lowpass.report("f3db_mhz", figures.f3db_hz / 1e6)
+    lowpass.report("gain_1mhz_db", figures.gain_at_frequency_db)
+    lowpass.report("peaking_db", figures.peaking_db)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (lowpass.BenchError, measure.MeasurementError, OSError) as error:
+        print(f"fc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

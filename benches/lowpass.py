@@ -1,0 +1,119 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 16
+TARGET_HZ = 10e6
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header(temp=None, vdd=None):
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+
+    # the trim search runs at its own temperature and supply
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param vdd=\S+", f".param vdd={vdd}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("the header has no single vdd parameter")
+    return text
+
+
+def expand(text):
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\.include \$ROOT/(\S+)", line)
+        lines.append(expand((ROOT / match.group(1)).read_text()) if match else line)
+    return "\n".join(lines)
+
+
+def deck(name, code, temp=None, vdd=None, **parameters):
+    body = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, _, body = body.partition("\n")
+    for key, value in {"code": code, **parameters}.items():
+        body, count = re.subn(rf"^\.param {key}=\S+", f".param {key}={value}", body, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{name}.sp has no single {key} parameter")
+    body = expand(body)
+    netlist = environment("SIGNOFF_NETLIST")
+    return f"{title}\n{header(temp, vdd)}\n.include {netlist}\n{body}"
+
+
+def ngspice(text, name):
+    folder = Path(environment("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name}: " + "; ".join(errors[:3]))
+    return log
+
+
+def analysis_temperatures(log):
+    return sorted({float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log)})
+
+
+def search_code(label="search"):
+    log = ngspice(deck("search", 0, SEARCH_TEMP, SEARCH_VDD), label)
+
+    # the log must show that the search ran at 27 C and 1.2 V
+    temperatures = analysis_temperatures(log)
+    if temperatures != [float(SEARCH_TEMP)]:
+        raise BenchError(f"trim search ran at {temperatures} C")
+    supplies = {float(value) for value in re.findall(r"search_vdd = (\S+)", log)}
+    if supplies != {SEARCH_VDD}:
+        raise BenchError(f"trim search ran at {supplies} V")
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    fc = []
+    for code in range(CODES):
+        record = measure.read_wrdata(folder / f"search_{code}", ["v(out)"])
+        fc.append(measure.ac_figures(record.scale, record.vectors["v(out)"]).f3db_hz)
+    return measure.nearest_code(fc, TARGET_HZ), fc
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_with_code(name, **parameters):
+    code, _ = search_code()
+    log = ngspice(deck(name, code, **parameters), name)
+    report("code", code)
+    return code, log
+
+
+def record(name, columns):
+    return measure.read_wrdata(Path(environment("SIGNOFF_DIR")) / name, columns)
+
+
+def main(figures):
+    try:
+        figures()
+    except (BenchError, measure.MeasurementError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

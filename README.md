@@ -1,0 +1,95 @@
+# Conveyor lowpass
+
+A 10 MHz second-order Butterworth anti-alias lowpass for IHP SG13G2, placed ahead
+of the ADC in a sensor-interface chip. It is built from three second-generation
+current conveyors (CCII), rppd resistors and cap_cmim capacitors, runs from one
+supply of 1.08 V to 1.32 V between -40 C and 125 C, and carries a 4-bit static
+trim of both integrating capacitors.
+
+Every resistor and the floating capacitor of the lossy integrator return to the
+input node, so the internal nodes sit at the input's DC level and no resistor
+carries DC current. The ccii_buffer drives the ADC load from its low-impedance
+x node.
+
+```
+             +----------------------- v2 -------------------------+
+             v                                                    |
+  in --> integrator_lossy (ccii_pos) --v1--> integrator (ccii_neg) --v2--> ccii_buffer --> out
+   |      y = v2, R1 from x to in            y = v1, R2 from x to in       y = v2        x = out, 2 pF
+   |      z = v1, Rq and C1 from z to in     z = v2, C2 from z to vss
+   +-- return node of R1, Rq, C1 and R2
+```
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| in | input | 0.32 V DC, 200 mVpp | signal, from a 50 Ohm driver (add series resistance to a lower-impedance driver) |
+| out | output | in + offset | drives the ADC, 2 pF |
+| t3 t2 t1 t0 | input, static | vss or vdd | trim code, t0 is the least significant bit |
+| ibias | input | 10 uA into the pin | bench reference current |
+| vdd, vss | supply | 1.08 V to 1.32 V | |
+
+The trim code is chosen once per process corner at 27 C and 1.2 V with the
+50 Ohm source, and then held across supply and temperature.
+
+## Results
+
+All figures are from `signoff run signoff/conveyor_lowpass.toml` on the
+schematic (no layout is drawn yet), with the circuits of the commit that adds
+this table. Rows marked open stand in `signoff/pending`.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| fc, MHz (four supply and temperature points) | 9.4 to 10.6 | 9.45 to 10.24 | 9.57 to 10.44 | 9.32 to 10.10 | open |
+| gain at 1 MHz, dB | -0.5 to 0.5 | -0.51 to 0.09 | -0.32 to 0.18 | -0.74 to 0.11 | open |
+| peaking, dB | at most 0.5 | 0.14 | 0.17 | 0.13 | met |
+| trim span | at least 1.6667 | 1.682 | 1.688 | 1.656 | open |
+| trim step, % | at most 4.5 | 4.41 | 4.53 | 4.14 | open |
+| THD at 1 MHz, 200 mVpp, dB | at most -45 | -40.7 | -55.5 | -23.9 | open |
+| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 293 | 271 | 296 | open |
+| offset, mean magnitude plus 3 sigma, 30 seeds, mV | at most 25 | 27.3 | | | open |
+| power, mW | at most 4 | 1.04 | | | met |
+| headroom, mV | at least 0 | | -69 | | open |
+| function margin, dB | at least 0 | 0.36 | 0.39 | -0.21 | met at tt, open |
+| x overshoot, ccii_pos, % | at most 20 | 0.16 | 100 | 0.14 | open |
+| x overshoot, ccii_neg, % | at most 20 | 0.21 | 100 | 0.18 | open |
+| x overshoot, buffer, % | at most 20 | 4.9 | 3.6 | 6.1 | met |
+| start-up, us | at most 5 | 0.61 | 1.56 | 0.29 | met |
+
+The model (model_fc, thd_model) and the error budget (budget) are not built.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine. It runs every bench at
+the typical, slow and fast corners of process, supply and temperature, with a
+fixed-seed mismatch run for the offset, and holds each figure to the
+specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine the first command installs the Python packages and runs the
+main job at the typical corner (trimmed fc, gain, function margin, noise and
+power). The second runs the tests: the measurement tests, the sizing check and
+`signoff run` on every configuration in `signoff/`.
+
+```
+python3 -m pip install -r requirements.txt && make
+make test
+```
+
+`.ci/run` does the same for CI. `make sizes` prints the sizes that
+`design/sizing.py` derives from the gm/ID tables beside those in `circuits/`,
+and `make tables` rebuilds the tables.
+
+## Contents
+
+| folder | contents |
+|---|---|
+| circuits | one hand-written SPICE subcircuit a block |
+| benches | ngspice decks, the trim search and the measurement module |
+| design | gm/ID tables, their generator and the sizing script |
+| signoff | the configuration, the copy of the locked limits and the pending list |
+| tests | tests of the measurement module and their input cases |
+| doc | design review, failure log and the changes to the architecture |
