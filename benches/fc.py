@@ -3,6 +3,8 @@ import sys
 import lowpass
 import measure
 
+DRIVER_OHMS = (45, 55)
+
 
 def main():
     code, fc = lowpass.search_code()
@@ -13,6 +15,13 @@ def main():
     figures = measure.ac_figures(record.scale, record.vectors["v(out)"], at_frequency=1e6)
     temperatures = lowpass.analysis_temperatures(log)
 
+    # the same code with the driver at the ends of its tolerance
+    drivers = {}
+    for ohms in DRIVER_OHMS:
+        lowpass.ngspice(lowpass.deck("fc", code, rsource=ohms), f"fc_{ohms}")
+        sweep = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
+        drivers[ohms] = measure.ac_figures(sweep.scale, sweep.vectors["v(out)"]).f3db_hz
+
     print(f"point at {temperatures} C, search at {lowpass.SEARCH_TEMP} C and {lowpass.SEARCH_VDD} V")
     lowpass.report("code", code)
     for index, value in enumerate(fc):
@@ -22,6 +31,8 @@ def main():
     lowpass.report("f3db_mhz", figures.f3db_hz / 1e6)
     lowpass.report("gain_1mhz_db", figures.gain_at_frequency_db)
     lowpass.report("peaking_db", figures.peaking_db)
+    for ohms, value in drivers.items():
+        lowpass.report(f"f3db_driver_{ohms}ohm_mhz", value / 1e6)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
-TARGET_HZ = 10e6
+TARGET_HZ = 10.15e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 
@@ -51,11 +51,11 @@ def expand(text):
 def deck(name, code, temp=None, vdd=None, **parameters):
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = body.partition("\n")
+    body = expand(body)
     for key, value in {"code": code, **parameters}.items():
         body, count = re.subn(rf"^\.param {key}=\S+", f".param {key}={value}", body, flags=re.M)
         if count != 1:
             raise BenchError(f"{name}.sp has no single {key} parameter")
-    body = expand(body)
     netlist = environment("SIGNOFF_NETLIST")
     return f"{title}\n{header(temp, vdd)}\n.include {netlist}\n{body}"
 

@@ -348,10 +348,11 @@ def overshoot_pct(time, x, step_time, step):
     baseline = _time_mean(time[before], x[before])
     final = _time_mean(time[tail], x[tail])
 
-    # dead or railed node
+    # dead, railed or runaway node; x follows y with a gain of one at most,
+    # so a swing beyond 110 % of the step is a fault, not a good follower
     direction = math.copysign(1.0, step)
     swing = (final - baseline) * direction
-    if swing < 0.9 * abs(step):
+    if swing < 0.9 * abs(step) or swing > 1.1 * abs(step):
         return 100.0
 
     after = time >= step_time

@@ -63,38 +63,84 @@ first step of 4.74 %, above the specification's 4.5 %. The conveyors' poles
 make the first steps smaller than the average step, which opens the window.
 The bank was scaled to 4.92 pF fixed and 0.198 pF for the least bit, which
 gives 10.0 MHz at code 7, a largest step of 4.34 % and a span of 1.680 at tt.
+After the z output of ccii_neg was rebuilt, the fixed MIM and the four bits
+were fitted again to transistor-level fc(k) at the three process corners
+(4.94 pF, and 0.191, 0.397, 0.814 and 1.676 pF), for spans of 1.69 to 1.71 and
+steps of at most 4.4 %.
 
-Headroom of the ccii_neg z sink (open)
---------------------------------------
+NMOS cascode under z2
+---------------------
 
-The low-voltage cascode mirror that sinks at z2 leaves saturation at the
-trough of the 200 mVpp swing. Three arrangements were tried:
+The first ccii_neg sank its z current through a low-voltage cascode mirror
+(T9C, T9, T10C, T10). At the z trough of 0.22 V the two stacked devices need
+two saturation voltages, which the kit's model puts near 0.13 V each at slow
+and -40 C and near 0.2 V at 125 C. Three arrangements were tried:
 
 #. T9 and T10 at L = 2 um in moderate inversion, vbnc from a long diode: T10C
    at -78 mV at tt.
-#. T9 and T10 at L = 1 um in weak inversion, vbnc from a 2 um or 4 um diode:
-   -43 mV at tt, -69 mV at slow_cold (the vbpc sink of the bias tree) and
-   -173 mV at fast_hot, where the gate of T9 is too low for T9C.
-#. The same with vbnc from a replica of T9C over a triode device: -104 mV at
-   tt and -236 mV at fast_hot.
+#. T9 and T10 at L = 1 um in weak inversion: -43 mV at tt and -173 mV at
+   fast_hot, where the gate of T9 is too low for T9C.
+#. vbnc from a replica of T9C over a triode device or a resistor: no bias held
+   T9 and T10C saturated at slow_cold and T9C saturated at fast_hot at once.
 
-The second arrangement set the output 43 mV below the input at fast_hot,
-because T9C left saturation and T9 and T10 no longer matched. The first
-arrangement, at 22 mV, is kept. The headroom row stays open. The remedy under
-consideration is to drop the common mode, or to sink z2 with a folded PMOS
-branch so that no NMOS cascode sits under the z trough.
+At fast_hot the mirror failed as a whole (T9C at 20 mV), the output sat 43 mV
+below the input and THD was -25 dB. The z output was rebuilt with PMOS
+devices only: node n, one diode drop below vdd, collects I1 + ix from T6, the
+replica of the x side and a copy of the z sink, and its diode T13 feeds T14
+into z against one plain sink. THD at fast_hot went from -25 dB to -43.5 dB
+and the headroom row is met.
 
-Distortion at 1 MHz (open)
---------------------------
+Cascode of T2 driven from y
+---------------------------
 
-THD at 1 MHz and 200 mVpp is -40.7 dB at tt against -45 dB. The second
-harmonic dominates and grows from v1 (-45 dB) to v2 (-39.6 dB), so it comes
-from the tracking error of the conveyors, which changes with the drain
-voltage of T2 across the swing. The row stays open.
+A PMOS cascode on the drain of T2 with its gate on y was tried, to hold the
+drain-source voltage of T2 near that of T1 at high supply. It gave the filter
+a second stable state: with y near 0.85 V the cascode turns off, T2 carries
+no current and the output stays at zero. It was removed.
 
-Noise and offset (open)
------------------------
+Output offset across supply
+---------------------------
 
-Output noise is 293 uVrms at tt against 250 uVrms, and the offset statistic
-over 30 seeds is 27.3 mV against 25 mV. Neither has been broken down by
-device yet. Both rows stay open.
+The systematic output offset moved from +11 mV at slow and 1.08 V to -22 mV
+at fast and 1.32 V. The drain of T3 sits on the gate node, so the ratio of T3
+to T4 changed by about 10 % across the supply range, and T2 (drain at the
+diode of T4) against T1 (drain on its gate) added the rest. In ccii_pos and
+the buffer these errors enter the output with opposite signs and cancel, so
+only ccii_neg matters. A cascode T3P from vbpc on T3 of ccii_neg brought the
+spread to +11 mV and -12 mV.
+
+Gain at 1 MHz off centre
+------------------------
+
+After the new z output the gain at 1 MHz was -0.3 dB to -0.5 dB. The buffer's
+y side was moved from one quarter to one eighth and T7 and T8 to L = 4 um,
+which lowers the conductance of the y inputs on z2. The row is now met at
+every corner.
+
+Headroom of the vbpc stack sink
+-------------------------------
+
+Two PMOS diode drops leave vbpc near 0.1 V at slow, 1.08 V, -40 C, and its
+NMOS sink fell 36 mV short of saturation. A replica diode at a quarter of the
+cascodes' density lifted vbpc but moved fc by 15 % between -40 C and 125 C at
+fast_hot, because every cascoded drain then sat above the drain of T4. The
+stack keeps the matched densities with a weak-inversion sink on its own line,
+which still enters triode at slow_cold. That lifts the cascoded drains by
+under 40 mV, and the sink is not counted by the headroom row.
+
+Open rows
+---------
+
+* fc moves about 8 % between 1.08 V and 1.32 V, more than the 4.4 % trim step
+  leaves room for within 6 %. The slow corner, at code 0, reads 10.71 MHz at
+  -40 C and 1.32 V, and the typical corner 9.44 MHz at 125 C and 1.08 V. The
+  tracking error of the conveyors, which sets the effective integrator
+  resistance, grows as the drain voltage of T2 falls. The trim search aims at
+  10.15 MHz to centre this drift.
+* The integrator conveyors track 89 % of a y step into R1 at slow_cold, short
+  of the 90 % at which the stability rows count a step as followed.
+* THD is -43.5 dB at fast_hot, from the second harmonic of the same tracking
+  error.
+* Output noise is 271 to 319 uVrms against 250 uVrms and has not been broken
+  down by device.
+* The offset statistic is 25.09 mV against 25 mV.

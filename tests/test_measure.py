@@ -357,6 +357,14 @@ def test_overshoot_dead_node_reads_100(step):
     assert measure.overshoot_pct(RING_TIME, inverted, 10e-9, step) == 100
 
 
+@pytest.mark.parametrize("step", [20e-3, -20e-3])
+def test_overshoot_runaway_node_reads_100(step):
+    runaway = 0.6 + step_response(RING_TIME, 10e-9, 3 * step, 0.9, 100e6)
+    assert measure.overshoot_pct(RING_TIME, runaway, 10e-9, step) == 100
+    large = 0.6 + step_response(RING_TIME, 10e-9, 1.05 * step, 0.9, 100e6)
+    assert measure.overshoot_pct(RING_TIME, large, 10e-9, step) < 100
+
+
 def test_overshoot_bad_input_fails():
     x = 0.6 + step_response(RING_TIME, 10e-9, 20e-3, 0.3, 100e6)
     with pytest.raises(MeasurementError, match="before the step"):

@@ -24,7 +24,7 @@ x node.
 
 | port | direction | level | function |
 |---|---|---|---|
-| in | input | 0.32 V DC, 200 mVpp | signal, from a 50 Ohm driver (add series resistance to a lower-impedance driver) |
+| in | input | 0.32 V DC, 200 mVpp | signal, from a driver of 50 Ohm within 10 % (add series resistance to a lower-impedance driver) |
 | out | output | in + offset | drives the ADC, 2 pF |
 | t3 t2 t1 t0 | input, static | vss or vdd | trim code, t0 is the least significant bit |
 | ibias | input | 10 uA into the pin | bench reference current |
@@ -36,26 +36,31 @@ The trim code is chosen once per process corner at 27 C and 1.2 V with the
 ## Results
 
 All figures are from `signoff run signoff/conveyor_lowpass.toml` on the
-schematic (no layout is drawn yet), with the circuits of the commit that adds
-this table. Rows marked open stand in `signoff/pending`.
+schematic (no layout is drawn yet), with the circuits of the commit that last
+changed this table. Rows marked open stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| fc, MHz (four supply and temperature points) | 9.4 to 10.6 | 9.45 to 10.24 | 9.57 to 10.44 | 9.32 to 10.10 | open |
-| gain at 1 MHz, dB | -0.5 to 0.5 | -0.51 to 0.09 | -0.32 to 0.18 | -0.74 to 0.11 | open |
-| peaking, dB | at most 0.5 | 0.14 | 0.17 | 0.13 | met |
-| trim span | at least 1.6667 | 1.682 | 1.688 | 1.656 | open |
-| trim step, % | at most 4.5 | 4.41 | 4.53 | 4.14 | open |
-| THD at 1 MHz, 200 mVpp, dB | at most -45 | -40.7 | -55.5 | -23.9 | open |
-| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 293 | 271 | 296 | open |
-| offset, mean magnitude plus 3 sigma, 30 seeds, mV | at most 25 | 27.3 | | | open |
-| power, mW | at most 4 | 1.04 | | | met |
-| headroom, mV | at least 0 | | -69 | | open |
-| function margin, dB | at least 0 | 0.36 | 0.39 | -0.21 | met at tt, open |
-| x overshoot, ccii_pos, % | at most 20 | 0.16 | 100 | 0.14 | open |
-| x overshoot, ccii_neg, % | at most 20 | 0.21 | 100 | 0.18 | open |
-| x overshoot, buffer, % | at most 20 | 4.9 | 3.6 | 6.1 | met |
-| start-up, us | at most 5 | 0.61 | 1.56 | 0.29 | met |
+| fc, MHz (four supply and temperature points) | 9.4 to 10.6 | 9.44 to 10.39 | 9.63 to 10.71 | 9.52 to 10.27 | open |
+| fc through 45 Ohm and 55 Ohm drivers, MHz | 9.4 to 10.6 | 9.38 to 10.46 | 9.57 to 10.77 | 9.44 to 10.35 | open |
+| gain at 1 MHz, dB | -0.5 to 0.5 | -0.40 to 0.04 | -0.37 to 0.17 | -0.36 to -0.03 | met |
+| peaking, dB | at most 0.5 | 0.01 | 0.00 | 0.01 | met |
+| trim code at 27 C, 1.2 V | | 6 | 0 | 13 | |
+| trim span | at least 1.6667 | 1.713 | 1.710 | 1.694 | met |
+| trim step, % | at most 4.5 | 4.40 | 4.41 | 4.31 | met |
+| THD at 1 MHz, 200 mVpp, dB | at most -45 | -45.7 | -55.5 | -43.5 | open |
+| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 287 | 271 | 319 | open |
+| offset, 3 sigma statistic of 30 seeds, mV | -25 to 25 | 25.09 | | | open |
+| power, mW | at most 4 | 1.05 | | | met |
+| headroom, mV | at least 0 | | 19 | | met |
+| function margin, dB | at least 0 | 0.37 | 0.49 | 0.39 | met |
+| x overshoot, ccii_pos, % | at most 20 | 0.23 | 100 | 0.49 | open |
+| x overshoot, ccii_neg, % | at most 20 | 0.33 | 100 | 0.80 | open |
+| x overshoot, buffer, % | at most 20 | 0.40 | 0.24 | 1.11 | met |
+| start-up, us | at most 5 | 1.20 | 3.35 | 0.28 | met |
+
+At slow_cold the integrator conveyors follow 89 % of the y step, which the
+stability rows read as a conveyor that does not follow (100 %).
 
 The model (model_fc, thd_model) and the error budget (budget) are not built.
 
