@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
-TARGET_HZ = 10.15e6
+TARGET_HZ = 10.2e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 

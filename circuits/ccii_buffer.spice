@@ -22,6 +22,6 @@ XI1 x vbn vss vss sg13_lv_nmos w=128u l=2u ng=16 $ x sink, 5 uA per 8 um finger 
 XCC g y cap_cmim w=30u l=30u $ 1.35 pF, damps the loop with the 2 pF load
 
 * start-up
-XS1 d4 vbn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 $ a few hundred nA, lets the mirror start
+XS1 d4 vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 $ about 0.6 uA, lets the mirror start within 5 us
 
 .ends

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The findings of the review of the architecture, and of the second review of the
-plan, are kept here with their fix and the test or run that covers them.
-"Open" means that the covering row runs in CI and is listed in signoff/pending
-with its figure.
+The findings of the review of the architecture, of the second review of the
+plan, and of the two reviews of the changed plan are kept here with their fix
+and the test or run that covers them. Figures are from the sign-off run of the
+schematic that last changed this table. "Open" means that the covering row
+runs in CI and is listed in signoff/pending with its figure.
 
 Review of the architecture
 --------------------------
@@ -19,40 +20,40 @@ Review of the architecture
      - Covered by
    * - DC gain not one: y inputs, z outputs and the x sink of ccii_neg leak to AC ground (tt, 1 MHz, -2.1 dB at an Early voltage of 8 V)
      - serious
-     - Matched uncascoded z sink in ccii_pos and a replica-fed z source in ccii_neg cancel the sink conductances, y side at one eighth, T5 cascoded. The kit's NMOS (Early voltage 2 to 4 V) leaves a tracking error of about 5 % a conveyor, arranged to cancel between ccii_pos and the buffer.
-     - gain_1mhz and function rows (fc and function benches), every corner; met (-0.39 dB to +0.17 dB). The budget bench that prints each node's conductance is not built.
+     - Matched uncascoded z sink in ccii_pos and a replica of the x side in ccii_neg cancel the sink conductances, y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded. The kit's NMOS (Early voltage 2 to 4 V) leaves a tracking error of about 5 % a conveyor, arranged to cancel between ccii_pos and the buffer.
+     - gain_1mhz and function rows (fc and function benches), every corner; met (-0.28 dB to +0.19 dB). The budget bench that prints each node's conductance is not built.
    * - Offset budget left out the y currents (tt, 30 seeds)
      - serious
-     - y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded, start-up current moved off the gate node, T3 of ccii_neg cascoded (failure log).
-     - offset row, 30 seeds at tt. Open (25.09 mV against 25 mV). The mismatch-free mean and the DC check of I_T8 - I_T1 are not built.
+     - y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded, start-up current moved off the gate node, T3 of ccii_neg cascoded, wider input pair (failure log).
+     - offset row, 30 seeds at tt; met (24.0 mV). The mismatch-free mean and the DC check of I_T8 - I_T1 are not built.
    * - Noise budget left out the y currents (every corner)
      - serious
-     - y side at one eighth.
-     - noise row at three corners. Open (271 to 319 uVrms). The breakdown of ngspice's contributions by node is not built.
+     - y side at one eighth; R halved with C and the currents doubled; the copy of the z sink in ccii_neg at half the x current.
+     - noise row at three corners; met (183 to 219 uVrms). The contributions summed by device are in the failure log; a bench that prints them is not built.
    * - Trim window closed by the conveyors' excess phase
      - serious
-     - Bit weights fitted to transistor-level fc(k) at three corners (1 : 2.08 : 4.26 : 8.77); the first steps are smaller than the mean step, which opens the window. No phase-lead resistor in this cut.
-     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.69 to 1.71, step at most 4.40 %). The model's trim sweep is not built.
+     - Bit weights fitted to transistor-level fc(k) at three corners (1 : 2.04 : 4.17 : 8.35); the first steps are smaller than the mean step, which opens the window. No phase-lead resistor.
+     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.67 to 1.71, step at most 4.36 %). The model's trim sweep is not built.
    * - Common mode of 0.35 V leaves no headroom at slow, 1.08 V, -40 C
      - serious
      - Common mode 0.32 V, T4 in weak inversion, sinks in weak inversion, and no stacked NMOS under z: ccii_neg sources its z current through a PMOS node one diode drop below vdd (failure log).
-     - headroom row at slow_cold, 200 mVpp at 1 MHz and 10 MHz; met (+19 mV). The sink of the vbpc stack and the drop-out cascode T3P are not counted, for the reasons given in the bench. The crossing run at fast, 1.08 V, 125 C has not been run.
+     - headroom row at slow_cold, 200 mVpp at 1 MHz and 10 MHz; met (+0.8 mV, in T15). The sink of the vbpc stack and the drop-out cascode T3P are not counted, for the reasons given in the bench. The crossing run at fast, 1.08 V, 125 C has not been run.
    * - Output buffer rings with its 2 pF load
      - serious
      - 1.35 pF MIM from the gate node to y, x side at 80 uA with the input pair in weak inversion.
-     - stability_buffer row at three corners (0.2 to 1.1 % overshoot). The 30-seed and 0.1 ns edge runs are not built.
+     - stability_buffer row at three corners (0.2 to 0.5 % overshoot). The 30-seed and 0.1 ns edge runs are not built.
    * - Open bits of C2 conduct at 125 C
      - serious
      - Both banks switch on the signal side.
      - fc bench at fast_hot and 125 C for the chosen code; THD at fast_hot. The 16-code AC at 125 C and the off-bit current check are not built.
    * - Benches passed a dead circuit
      - serious
-     - Function margin as the smaller of passband and alias margins, start-up counted only when out ends within 25 mV of in, an x short of 90 % reads 100 % overshoot.
-     - tests of the measurement module with stuck, still and 20 dB-low waveforms; startup bench from z2 held at each rail.
+     - Function margin as the smaller of passband and alias margins, start-up counted only when out ends within 25 mV of in, an x short of 90 % or beyond 110 % of the step reads 100 % overshoot.
+     - tests of the measurement module with stuck, still, runaway and 20 dB-low waveforms; startup bench from z2 held at each rail.
    * - Filtered bias lines hold start-up beyond 5 us
      - moderate
      - No line filter. vbn comes from a 40 uA diode.
-     - startup row at three corners; met (at most 3.3 us).
+     - startup row at three corners; met (at most 0.9 us).
    * - Chapter's equations do not describe this circuit
      - moderate
      - The error budget is to derive its own nodal expressions.
@@ -71,12 +72,12 @@ Second review of the plan
      - Covered by
    * - Zero-current state of the conveyors: ibias arrives after vdd and ccii_neg's PMOS source holds v2 at vdd with ccii_pos off
      - serious
-     - A start-up sink on the drain of T4 (and of the replica diode T11) turns each mirror on. The z source of ccii_neg is fed by a replica of the x side, so it carries no current while the conveyor is off.
-     - startup bench: supply and bench current together, bench current 10 us late, and z2 released from each rail; the worst counts. 1.2 us at tt, 3.3 us at slow_cold, 0.3 us at fast_hot.
+     - A start-up sink on the drain of T4 turns each mirror on. The z source of ccii_neg is fed from node n, which carries no current while its conveyor is off.
+     - startup bench: supply and bench current together, bench current 10 us late, and z2 released from each rail; the worst counts. At most 0.9 us at every corner.
    * - The trim holds only for the 50 Ohm driver that chose it
      - serious
      - The port table asks for a 50 Ohm driver within 10 %, with series resistance added to a lower-impedance driver.
-     - Rows of the project's own, fc_driver_45ohm and fc_driver_55ohm: fc at the code chosen with 50 Ohm, driven through 45 and 55 Ohm, every corner and supply and temperature point. Open with the fc row.
+     - Rows of the project's own, fc_driver_45ohm and fc_driver_55ohm: fc at the code chosen with 50 Ohm, driven through 45 and 55 Ohm, every corner and supply and temperature point. The 45 Ohm row is open at fast_hot, -40 C, 1.32 V (10.64 MHz).
    * - Buffer compensation returned to vss loads z2
      - serious
      - The capacitor returns to y, so z2 carries none of its current.
@@ -85,9 +86,9 @@ Second review of the plan
 Review of the changed plan
 --------------------------
 
-The plan as changed by the first transistor-level cut (described in the
-changes to the architecture) was read against the specification twice, each
-time by a reviewer given only the specification, the plan and the changes.
+The plan as changed by the transistor-level design (described in the changes to
+the architecture) was read against the specification twice, each time by a
+reviewer given only the specification, the plan and the changes.
 
 .. list-table::
    :header-rows: 1
@@ -105,23 +106,23 @@ time by a reviewer given only the specification, the plan and the changes.
      - moderate
      - The gain was centred on transistor-level runs (buffer y side at one eighth, T7 and T8 at L = 4 um).
      - gain_1mhz row at every corner and point, met. The budget row that prints each term is not built.
-   * - Tracking error and rppd drift both lower fc at 125 C
+   * - Tracking error and rppd drift both lower fc at 125 C; the tracking error also moves fc with the supply
      - moderate
-     - The trim search aims at 10.15 MHz. fc still moves 8 % with the supply.
-     - fc row, open (9.44 to 10.71 MHz).
+     - Wider input pair; trim search aimed at 10.2 MHz and the bank placed so that each corner's code lies in its window.
+     - fc row, met with 0.1 MHz to spare at slow_cold.
    * - Buffer start-up with 75 nA into a 1.4 pF gate node
      - moderate
-     - The buffer's start-up current reaches the gate node through T3; no change.
-     - startup row, met at every corner (3.3 us at slow_cold).
+     - The start-up sink is now about 1 uA.
+     - startup row, met at every corner.
    * - Trim span from C(k) alone is 1.628, short of 1.667
      - serious as stated
-     - Not a fault of the circuit: the span that the row reads is that of fc(k), which the conveyors' poles widen to 1.69 to 1.71.
+     - Not a fault of the circuit: the span that the row reads is that of fc(k), which the conveyors' poles widen.
      - trim_span row at every corner, met.
-   * - The copy of the z sink in ccii_neg follows z with a gain under one (body effect of T15), so about 8 % of the z sink conductance is left on z2
+   * - The copy of the z sink in ccii_neg follows z with a gain under one (body effect of T15), so part of the z sink conductance is left on z2
      - moderate
-     - Open. Measured 0.92 at tt; the gain row is met with it.
-     - gain_1mhz row; budget row (not built).
+     - Kept; the gain row is met with it. The DC offset of the copy, which mattered for THD at 125 C, is removed by the density of T18.
+     - gain_1mhz and thd rows; budget row (not built).
    * - Node n's pole with long-channel PMOS diodes lies near the band
      - moderate
      - The diode and mirror at node n use L = 0.26 um at the density of T4, as the mirror of the x side does.
-     - fc and peaking rows at every corner, met for peaking.
+     - fc and peaking rows at every corner, met.

@@ -128,19 +128,54 @@ stack keeps the matched densities with a weak-inversion sink on its own line,
 which still enters triode at slow_cold. That lifts the cascoded drains by
 under 40 mV, and the sink is not counted by the headroom row.
 
-Open rows
----------
+Tracking error at slow and -40 C
+--------------------------------
 
-* fc moves about 8 % between 1.08 V and 1.32 V, more than the 4.4 % trim step
-  leaves room for within 6 %. The slow corner, at code 0, reads 10.71 MHz at
-  -40 C and 1.32 V, and the typical corner 9.44 MHz at 125 C and 1.08 V. The
-  tracking error of the conveyors, which sets the effective integrator
-  resistance, grows as the drain voltage of T2 falls. The trim search aims at
-  10.15 MHz to centre this drift.
-* The integrator conveyors track 89 % of a y step into R1 at slow_cold, short
-  of the 90 % at which the stability rows count a step as followed.
-* THD is -43.5 dB at fast_hot, from the second harmonic of the same tracking
-  error.
-* Output noise is 271 to 319 uVrms against 250 uVrms and has not been broken
-  down by device.
-* The offset statistic is 25.09 mV against 25 mV.
+The integrator conveyors followed 89 % of a 20 mV y step into R1 at slow_cold,
+short of the 90 % at which the stability rows count a step as followed. The
+tracking error is mostly the output conductance of T2, whose drain-source
+voltage is only about 0.26 V there. T2 was made two to three times wider, in
+weak inversion, which raised gm2 and lowered r_x. The conveyors now follow
+more than 90 % at every corner. Three times the width closed the trim window
+at fast_hot (span 1.66), so the design uses twice the width with the bank
+refitted.
+
+Output noise
+------------
+
+Output noise was 271 to 321 uVrms against 250 uVrms. Summing ngspice's
+contributions by device showed channel noise of the weak-inversion mirrors and
+sinks of ccii_neg first (about 200 uVrms), PMOS flicker noise second (about
+130 uVrms) and the resistors third (about 85 uVrms). Halving the copy of the z
+sink in ccii_neg took 17 uVrms off. Halving R and doubling C and the currents
+then took every contribution down by the square root of two, to 183 to
+219 uVrms, for 0.6 mW more supply power.
+
+Distortion at 125 C
+-------------------
+
+THD at fast_hot was -43.5 to -44.3 dB against -45 dB. The second harmonic grew
+between v1 and v2. The copy of the z sink (I3 at zr) sat 37 mV above z, because
+T15 has a far larger drain voltage than T18 and so a lower gate-source
+voltage. At the trough I4 left saturation before I3 and the two no longer
+cancelled. Running T18 at 2.7 times the density of T15 brings zr to z, and THD
+at fast_hot is -45.6 dB. A higher ratio (3.3 times) gave -45.8 dB but took T15
+and T17 out of saturation at slow_cold.
+
+Start-up after the resizing
+---------------------------
+
+With the wider input pair the start-up at slow_cold took 6.4 us, because the
+start-up sink of a few hundred nanoamperes charged a larger gate node. The
+sink was raised to about 1 uA, and start-up takes under 1 us at every corner.
+
+Cutoff across supply and temperature
+------------------------------------
+
+fc rises about 7 % from 1.08 V to 1.32 V with the tracking error, and the
+trim step is 4.4 %, so a corner whose chosen code lies at the edge of its
+window fails the fc row at one supply end. The search target was moved to
+10.2 MHz and the whole bank scaled by 2 % so that each corner's nearest code
+lies inside its window: the fc row is met with 0.1 MHz to spare at the slow
+corner. The rows for a 45 Ohm and a 55 Ohm driver leave less room, and at
+fast_hot, -40 C, 1.32 V the 45 Ohm driver reads 10.64 MHz (open).

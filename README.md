@@ -41,26 +41,28 @@ changed this table. Rows marked open stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| fc, MHz (four supply and temperature points) | 9.4 to 10.6 | 9.44 to 10.39 | 9.63 to 10.71 | 9.52 to 10.27 | open |
-| fc through 45 Ohm and 55 Ohm drivers, MHz | 9.4 to 10.6 | 9.38 to 10.46 | 9.57 to 10.77 | 9.44 to 10.35 | open |
-| gain at 1 MHz, dB | -0.5 to 0.5 | -0.40 to 0.04 | -0.37 to 0.17 | -0.36 to -0.03 | met |
-| peaking, dB | at most 0.5 | 0.01 | 0.00 | 0.01 | met |
-| trim code at 27 C, 1.2 V | | 6 | 0 | 13 | |
-| trim span | at least 1.6667 | 1.713 | 1.710 | 1.694 | met |
-| trim step, % | at most 4.5 | 4.40 | 4.41 | 4.31 | met |
-| THD at 1 MHz, 200 mVpp, dB | at most -45 | -45.7 | -55.5 | -43.5 | open |
-| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 287 | 271 | 319 | open |
-| offset, 3 sigma statistic of 30 seeds, mV | -25 to 25 | 25.09 | | | open |
-| power, mW | at most 4 | 1.05 | | | met |
-| headroom, mV | at least 0 | | 19 | | met |
-| function margin, dB | at least 0 | 0.37 | 0.49 | 0.39 | met |
-| x overshoot, ccii_pos, % | at most 20 | 0.23 | 100 | 0.49 | open |
-| x overshoot, ccii_neg, % | at most 20 | 0.33 | 100 | 0.80 | open |
-| x overshoot, buffer, % | at most 20 | 0.40 | 0.24 | 1.11 | met |
-| start-up, us | at most 5 | 1.20 | 3.35 | 0.28 | met |
+| fc, MHz (four supply and temperature points) | 9.4 to 10.6 | 9.69 to 10.40 | 9.61 to 10.48 | 9.81 to 10.49 | met |
+| fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.79 to 10.53 | 9.70 to 10.60 | 9.92 to 10.64 | open |
+| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.58 to 10.27 | 9.52 to 10.36 | 9.70 to 10.34 | met |
+| gain at 1 MHz, dB | -0.5 to 0.5 | -0.28 to 0.08 | -0.28 to 0.19 | -0.26 to 0.05 | met |
+| peaking, dB | at most 0.5 | 0.11 | 0.13 | 0.10 | met |
+| trim code at 27 C, 1.2 V | | 5 | 0 | 11 | |
+| trim span | at least 1.6667 | 1.699 | 1.706 | 1.674 | met |
+| trim step, % | at most 4.5 | 4.27 | 4.36 | 4.08 | met |
+| THD at 1 MHz, 200 mVpp, dB | at most -45 | -50.2 | -56.9 | -45.6 | met |
+| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 196 | 183 | 219 | met |
+| offset, 3 sigma statistic of 30 seeds, mV | -25 to 25 | 24.0 | | | met |
+| power, mW | at most 4 | 1.66 | | | met |
+| headroom, mV | at least 0 | | 0.8 | | met |
+| function margin, dB | at least 0 | 0.46 | 0.38 | 0.48 | met |
+| x overshoot, ccii_pos, % | at most 20 | 0.19 | 0.13 | 0.27 | met |
+| x overshoot, ccii_neg, % | at most 20 | 0.21 | 0.09 | 0.37 | met |
+| x overshoot, buffer, % | at most 20 | 0.29 | 0.22 | 0.46 | met |
+| start-up, us | at most 5 | 0.38 | 0.88 | 0.27 | met |
 
-At slow_cold the integrator conveyors follow 89 % of the y step, which the
-stability rows read as a conveyor that does not follow (100 %).
+Several rows are met with little margin (fc at the slow corner, headroom, the
+offset statistic and THD at fast_hot), and all of them are judged on the
+schematic, so they will be judged again on the extracted core.
 
 The model (model_fc, thd_model) and the error budget (budget) are not built.
 
