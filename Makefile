@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff clean
+.PHONY: all typical test unit sizes tables signoff crossings clean
 
 all: typical
 
@@ -32,6 +32,14 @@ signoff: | build
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "pending rows:"; cat signoff/pending; exit $$status
+
+crossings: | build
+	@status=0; for point in "fast_hot --at vdd=1.08" "slow_cold --at vdd=1.32" "slow_cold --at temp=125" "fast_hot --at temp=-40"; do \
+		for bench in startup stability headroom thd function; do \
+			signoff sim $(MAIN) $$bench --corner $$point > build/crossing.log 2>&1 || status=1; \
+			grep -E '^row |rror' build/crossing.log; \
+		done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ Review of the architecture
    * - DC gain not one: y inputs, z outputs and the x sink of ccii_neg leak to AC ground (tt, 1 MHz, -2.1 dB at an Early voltage of 8 V)
      - serious
      - Matched uncascoded z sink in ccii_pos and a replica of the x side in ccii_neg cancel the sink conductances, y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded. The kit's NMOS (Early voltage 2 to 4 V) leaves a tracking error of about 5 % a conveyor, arranged to cancel between ccii_pos and the buffer.
-     - gain_1mhz and function rows (fc and function benches), every corner; met (-0.28 dB to +0.19 dB). The budget bench that prints each node's conductance is not built.
+     - gain_1mhz and function rows (fc and function benches), every corner; met (-0.28 dB to +0.19 dB). The budget bench prints r_y and r_z of each conveyor (41 to 338 kOhm and 9 to 46 kOhm).
    * - Offset budget left out the y currents (tt, 30 seeds)
      - serious
      - y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded, start-up current moved off the gate node, T3 of ccii_neg cascoded, wider input pair (failure log).
@@ -37,7 +37,7 @@ Review of the architecture
    * - Common mode of 0.35 V leaves no headroom at slow, 1.08 V, -40 C
      - serious
      - Common mode 0.32 V, T4 in weak inversion, sinks in weak inversion, and no stacked NMOS under z: ccii_neg sources its z current through a PMOS node one diode drop below vdd (failure log).
-     - headroom row at slow_cold, 200 mVpp at 1 MHz and 10 MHz; met (+0.8 mV, in T15). The sink of the vbpc stack and the drop-out cascode T3P are not counted, for the reasons given in the bench. The crossing run at fast, 1.08 V, 125 C has not been run.
+     - headroom row at slow_cold, 200 mVpp at 1 MHz and 10 MHz; met (+0.8 mV, in T15). The sink of the vbpc stack and the drop-out cascode T3P are not counted, for the reasons given in the bench. make crossings ran it at fast, 1.08 V, 125 C (+15.8 mV) and at three other supply and temperature crossings.
    * - Output buffer rings with its 2 pF load
      - serious
      - 1.35 pF MIM from the gate node to y, x side at 80 uA with the input pair in weak inversion.
@@ -56,8 +56,8 @@ Review of the architecture
      - startup row at three corners; met (at most 0.9 us).
    * - Chapter's equations do not describe this circuit
      - moderate
-     - The error budget is to derive its own nodal expressions.
-     - budget row, not built.
+     - The error budget solves the conveyor's own nodal equations from the operating point of every device, bias tree included; the chapter's closed forms are printed beside it as a cross-check and miss by up to a factor of 20.
+     - budget row at three corners; met (largest error 0.23 %).
 
 Second review of the plan
 -------------------------
@@ -105,7 +105,7 @@ reviewer given only the specification, the plan and the changes.
    * - The cancellation of the x sink conductance by a replica leaves +1.41 e2 in the DC gain with nothing documented against it
      - moderate
      - The gain was centred on transistor-level runs (buffer y side at one eighth, T7 and T8 at L = 4 um).
-     - gain_1mhz row at every corner and point, met. The budget row that prints each term is not built.
+     - gain_1mhz row at every corner and point, met. The budget bench prints epsilon, r_y and r_z of each conveyor.
    * - Tracking error and rppd drift both lower fc at 125 C; the tracking error also moves fc with the supply
      - moderate
      - Wider input pair; trim search aimed at 10.2 MHz and the bank placed so that each corner's code lies in its window.
@@ -121,7 +121,7 @@ reviewer given only the specification, the plan and the changes.
    * - The copy of the z sink in ccii_neg follows z with a gain under one (body effect of T15), so part of the z sink conductance is left on z2
      - moderate
      - Kept; the gain row is met with it. The DC offset of the copy, which mattered for THD at 125 C, is removed by the density of T18.
-     - gain_1mhz and thd rows; budget row (not built).
+     - gain_1mhz and thd rows; budget bench (r_z of ccii_neg).
    * - Node n's pole with long-channel PMOS diodes lies near the band
      - moderate
      - The diode and mirror at node n use L = 0.26 um at the density of T4, as the mirror of the x side does.

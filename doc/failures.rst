@@ -179,3 +179,15 @@ window fails the fc row at one supply end. The search target was moved to
 lies inside its window: the fc row is met with 0.1 MHz to spare at the slow
 corner. The rows for a 45 Ohm and a 55 Ohm driver leave less room, and at
 fast_hot, -40 C, 1.32 V the 45 Ohm driver reads 10.64 MHz (open).
+
+Crossing at slow, 1.08 V, 125 C (open)
+--------------------------------------
+
+make crossings runs the short benches at four crossings of the specification's
+ranges: fast at 1.08 V, slow at 1.32 V, slow at 125 C and fast at -40 C. All
+rows are met but two at slow, 1.08 V, 125 C: the x of ccii_pos follows 89.7 %
+of the y step, so stability_lossy reads 100 %, and THD is -43.2 dB. There the
+drain of T15 is low, so the extra density of T18 lifts zr 80 mV above z, and
+T15 nears its saturation limit at the peaks of z. A bias for T18 that follows
+the drain voltage of T15 would fix the copy at every corner. The crossing of
+passive corners against transistor corners has not been run.

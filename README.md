@@ -59,12 +59,13 @@ changed this table. Rows marked open stand in `signoff/pending`.
 | x overshoot, ccii_neg, % | at most 20 | 0.21 | 0.09 | 0.37 | met |
 | x overshoot, buffer, % | at most 20 | 0.29 | 0.22 | 0.46 | met |
 | start-up, us | at most 5 | 0.38 | 0.88 | 0.27 | met |
+| error budget against ngspice, largest error, % | at most 20 | 0.08 | 0.08 | 0.23 | met |
 
 Several rows are met with little margin (fc at the slow corner, headroom, the
 offset statistic and THD at fast_hot), and all of them are judged on the
 schematic, so they will be judged again on the extracted core.
 
-The model (model_fc, thd_model) and the error budget (budget) are not built.
+The model of the filter (model_fc, thd_model) is not built.
 
 ## Sign-off
 
