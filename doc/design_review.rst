@@ -33,7 +33,7 @@ Review of the architecture
    * - Trim window closed by the conveyors' excess phase
      - serious
      - Bit weights fitted to transistor-level fc(k) at three corners (1 : 2.04 : 4.17 : 8.35); the first steps are smaller than the mean step, which opens the window. No phase-lead resistor.
-     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.67 to 1.71, step at most 4.36 %). The model's trim sweep is not built.
+     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.67 to 1.71, step at most 4.36 %). The model prints its own 16-code sweep, within 1.4 % of the transistors at tt.
    * - Common mode of 0.35 V leaves no headroom at slow, 1.08 V, -40 C
      - serious
      - Common mode 0.32 V, T4 in weak inversion, sinks in weak inversion, and no stacked NMOS under z: ccii_neg sources its z current through a PMOS node one diode drop below vdd (failure log).

@@ -1,0 +1,8 @@
+* conveyor_lowpass with the buffer's y on in rather than on v2
+
+.subckt conveyor_lowpass in out t3 t2 t1 t0 ibias vdd vss
+Xbias ibias vbn vbp vbpc vdd vss bias_tree
+Xcore in v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss filter_core
+Xbuffer in out vbn vbp vbpc vdd vss ccii_buffer
+XW1 in vss cparasitic c=30f
+.ends

@@ -60,12 +60,19 @@ changed this table. Rows marked open stand in `signoff/pending`.
 | x overshoot, buffer, % | at most 20 | 0.29 | 0.22 | 0.46 | met |
 | start-up, us | at most 5 | 0.38 | 0.88 | 0.27 | met |
 | error budget against ngspice, largest error, % | at most 20 | 0.08 | 0.08 | 0.23 | met |
+| model fc against transistors, % | at most 3 | 0.25 | 1.34 | 1.31 | met |
+| model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -50.6 | -48.5 | -57.8 | missed, gates nothing |
 
 Several rows are met with little margin (fc at the slow corner, headroom, the
 offset statistic and THD at fast_hot), and all of them are judged on the
 schematic, so they will be judged again on the extracted core.
 
-The model of the filter (model_fc, thd_model) is not built.
+The model of the filter takes each conveyor's measured parameters at the
+corner (tracking error, current gain, port admittances, x and mirror poles, a
+fitted tracking nonlinearity and noise), builds the filter's nodal equations
+and is compared with the transistors at the chosen code. Its THD comes from
+the fitted tracking nonlinearity alone, so it is no predictor of the
+transistors' THD, which the thd row measures.
 
 ## Sign-off
 
@@ -89,7 +96,8 @@ make test
 
 `.ci/run` does the same for CI. `make sizes` prints the sizes that
 `design/sizing.py` derives from the gm/ID tables beside those in `circuits/`,
-and `make tables` rebuilds the tables.
+`make tables` rebuilds the tables, and `make crossings` runs the short benches
+at four crossings of the supply and temperature ranges.
 
 ## Contents
 
