@@ -73,7 +73,7 @@ Second review of the plan
    * - Zero-current state of the conveyors: ibias arrives after vdd and ccii_neg's PMOS source holds v2 at vdd with ccii_pos off
      - serious
      - A start-up sink on the drain of T4 turns each mirror on. The z source of ccii_neg is fed from node n, which carries no current while its conveyor is off.
-     - startup bench: supply and bench current together, bench current 10 us late, and z2 released from each rail; the worst counts. At most 0.9 us at every corner.
+     - startup bench: supply and bench current together, bench current 10 us late, and z2 released from each rail; the worst counts. At most 0.9 us at every corner. A planted fault that leaves out the start-up sink of ccii_pos reads 20 us (never settled) at slow_cold and is caught by the startup row.
    * - The trim holds only for the 50 Ohm driver that chose it
      - serious
      - The port table asks for a 50 Ohm driver within 10 %, with series resistance added to a lower-impedance driver.

@@ -97,7 +97,9 @@ make test
 `.ci/run` does the same for CI. `make sizes` prints the sizes that
 `design/sizing.py` derives from the gm/ID tables beside those in `circuits/`,
 `make tables` rebuilds the tables, and `make crossings` runs the short benches
-at four crossings of the supply and temperature ranges.
+at four crossings of the supply and temperature ranges. `signoff run` also
+plants two circuit faults in copies of the project (tests/faults) and checks
+that the startup and thd rows catch them.
 
 ## Contents
 
