@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings clean
+.PHONY: all typical test unit sizes tables signoff crossings plots clean
 
 all: typical
 
@@ -40,6 +40,9 @@ crossings: | build
 			grep -E '^row |rror' build/crossing.log; \
 		done; \
 	done; exit $$status
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

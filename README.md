@@ -97,7 +97,8 @@ make test
 `.ci/run` does the same for CI. `make sizes` prints the sizes that
 `design/sizing.py` derives from the gm/ID tables beside those in `circuits/`,
 `make tables` rebuilds the tables, and `make crossings` runs the short benches
-at four crossings of the supply and temperature ranges. `signoff run` also
+at four crossings of the supply and temperature ranges, and `make plots`
+redraws the datasheet's plots from the last sign-off run. `signoff run` also
 plants two circuit faults in copies of the project (tests/faults) and checks
 that the startup and thd rows catch them.
 
@@ -110,4 +111,4 @@ that the startup and thd rows catch them.
 | design | gm/ID tables, their generator and the sizing script |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | tests | tests of the measurement module and their input cases |
-| doc | design review, failure log and the changes to the architecture |
+| doc | datasheet with its plots and their generator, design review, failure log and the changes to the architecture |
