@@ -19,7 +19,7 @@ Values and currents
 -------------------
 
 R1 and R2 are 1 kOhm and Rq is 0.68 kOhm (rppd, 4 um wide), and the trim bank
-holds twice the capacitance of the plan. The x side of both integrator
+holds twice the capacitance of the architecture. The x side of both integrator
 conveyors runs at 160 uA. With the current per unit of capacitance held, the
 output noise of every current source and of the resistors falls by the square
 root of two against R = 2 kOhm, and the noise row is met. The buffer keeps an

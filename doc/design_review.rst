@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings of the review of the architecture, of the second review of the
-plan, and of the two reviews of the changed plan are kept here with their fix
+The findings of the review of the architecture, of its second review, and of
+the two reviews of the changed architecture are kept here with their fix
 and the test or run that covers them. Figures are from the sign-off run of the
 schematic that last changed this table. "Open" means that the covering row
 runs in CI and is listed in signoff/pending with its figure.
@@ -59,8 +59,8 @@ Review of the architecture
      - The error budget solves the conveyor's own nodal equations from the operating point of every device, bias tree included; the chapter's closed forms are printed beside it as a cross-check and miss by up to a factor of 20.
      - budget row at three corners; met (largest error 0.23 %).
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +83,12 @@ Second review of the plan
      - The capacitor returns to y, so z2 carries none of its current.
      - trim_span and trim_step rows; stability_buffer row.
 
-Review of the changed plan
---------------------------
+Review of the changed architecture
+----------------------------------
 
-The plan as changed by the transistor-level design (described in the changes to
+The architecture as changed by the transistor-level design (described in the changes to
 the architecture) was read against the specification twice, each time by a
-reviewer given only the specification, the plan and the changes.
+reviewer given only the specification, the architecture and the changes.
 
 .. list-table::
    :header-rows: 1
