@@ -191,3 +191,14 @@ drain of T15 is low, so the extra density of T18 lifts zr 80 mV above z, and
 T15 nears its saturation limit at the peaks of z. A bias for T18 that follows
 the drain voltage of T15 would fix the copy at every corner. The crossing of
 passive corners against transistor corners has not been run.
+
+Node n at a lower density (tried, reverted)
+-------------------------------------------
+
+To give T15 more headroom, T13 and T14 were drawn at half the density of T4,
+which lifts node n by about 20 mV. The headroom at slow_cold rose from +0.8 mV
+to +18.9 mV and THD at fast_hot from -45.6 dB to -48.6 dB, but T6 then sits at
+a smaller source-drain voltage than T4, the mean output offset moved by +6 mV
+(the offset statistic read 30.1 mV), the trim span at fast_hot fell to 1.665
+and the slow corner's fc reached 10.63 MHz. The change was reverted; a lift of
+n that keeps T6 matched to T4 would need its own replica.
