@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lowpass  # noqa: E402
+
+HEADER = """* slow_cold
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.option seed=1
+.temp -40
+.param vdd=1.08
+"""
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ccii_pos y x z\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_header_keeps_the_point(signoff_files):
+    text = lowpass.header()
+    assert ".temp -40" in text
+    assert ".param vdd=1.08" in text
+
+
+def test_header_moves_to_the_search_point(signoff_files):
+    text = lowpass.header(27, 1.2)
+    assert ".temp 27\n" in text
+    assert ".param vdd=1.2\n" in text
+    assert "-40" not in text
+    assert "1.08" not in text
+
+
+def test_header_without_temperature_fails(signoff_files):
+    (signoff_files / "header.spice").write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(lowpass.BenchError):
+        lowpass.header(27, 1.2)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(lowpass.BenchError):
+        lowpass.header()
+
+
+def test_deck_sets_code_and_parameters(signoff_files):
+    text = lowpass.deck("startup", 11, bias_delay=1e-05)
+    assert ".param code=11\n" in text
+    assert ".param bias_delay=1e-05\n" in text
+    assert "$ROOT" not in text
+    assert f".include {signoff_files / 'cells.spice'}" in text
+    assert text.splitlines()[0].startswith("startup")
+
+
+def test_deck_with_unknown_parameter_fails(signoff_files):
+    with pytest.raises(lowpass.BenchError):
+        lowpass.deck("power", 7, bias_delay=1e-05)
+
+
+def test_deck_reaches_an_included_parameter(signoff_files):
+    text = lowpass.deck("power", 7, rsource=45)
+    assert ".param rsource=45\n" in text
+    assert ".param rsource=50" not in text
+
+
+def test_analysis_temperatures():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and"
+    assert lowpass.analysis_temperatures(log) == [27.0]
+    log += "\nDoing analysis at TEMP = -40.000000 and TNOM"
+    assert lowpass.analysis_temperatures(log) == [-40.0, 27.0]
+    assert lowpass.analysis_temperatures("no analysis") == []
