@@ -1,3 +1,4 @@
+import os
 import sys
 
 import lowpass
@@ -14,12 +15,15 @@ def main():
     record = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
     figures = measure.ac_figures(record.scale, record.vectors["v(out)"], at_frequency=1e6)
     temperatures = lowpass.analysis_temperatures(log)
+    folder = lowpass.environment("SIGNOFF_DIR")
+    os.replace(f"{folder}/fc.txt", f"{folder}/fc_50.txt")
 
     # the same code with the driver at the ends of its tolerance
     drivers = {}
     for ohms in DRIVER_OHMS:
         lowpass.ngspice(lowpass.deck("fc", code, rsource=ohms), f"fc_{ohms}")
-        sweep = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
+        os.replace(f"{folder}/fc.txt", f"{folder}/fc_{ohms}.txt")
+        sweep = measure.read_wrdata(f"{folder}/fc_{ohms}.txt", ["v(out)"])
         drivers[ohms] = measure.ac_figures(sweep.scale, sweep.vectors["v(out)"]).f3db_hz
 
     print(f"point at {temperatures} C, search at {lowpass.SEARCH_TEMP} C and {lowpass.SEARCH_VDD} V")

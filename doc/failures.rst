@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry gives the failure as it was first seen, its cause and the fix. The
-figures come from ngspice runs of the schematic at tt, 1.2 V, 27 C unless a
-corner is named.
+figures come from the runs made while the entry was worked: signoff sim and
+signoff run of the schematic as it stood then, and ngspice decks of single
+blocks, at tt, 1.2 V, 27 C unless a corner is named. They describe the earlier
+circuits, not the current commit, whose figures are in the README.
 
 Tracking error of 10 % in the first conveyor
 --------------------------------------------
