@@ -2,14 +2,14 @@ from pathlib import Path
 
 import budget_model
 import lowpass
-from budget_model import BudgetError, Figures
+from budget_model import BudgetError, Figures, Loads
 
 DECK = "budget_conveyors"
 CODE = 7
 CONVEYORS = {
-    "pos": {"bench": "pos_bench", "x_resistor": "xr1", "z": True},
-    "neg": {"bench": "neg_bench", "x_resistor": "xr2", "z": True},
-    "buffer": {"bench": "buffer_bench", "x_resistor": None, "z": False},
+    "pos": {"cell": "ccii_pos", "z": True, "x_resistor": "xr1", "x_load": ("cparasitic", "xw1"), "z_load": ("xrq", "xc1")},
+    "neg": {"cell": "ccii_neg", "z": True, "x_resistor": "xr2", "x_load": ("cparasitic", "xw1")},
+    "buffer": {"cell": "ccii_buffer", "z": False, "x_load": ("c", "cload"), "compensation": "xcc"},
 }
 FIGURES = {
     "epsilon": ("epsilon", "pct", 100),
@@ -82,10 +82,62 @@ def conveyor_figures(conveyor, frequency, vectors, injected):
     return Figures(epsilon, r_x, r_y, r_z, x_pole, mirror_pole)
 
 
-def model_vectors(solution):
-    vectors = {f"v({name})": values for name, values in solution.voltages.items()}
-    vectors.update({f"i({name})": values for name, values in solution.currents.items()})
-    return vectors
+def passive_read(kind, path):
+    if kind == "rppd":
+        return f"@n.{path}.nr1[r_dc]"
+    if kind in ("cparasitic", "cap_cmim"):
+        return f"@c.{path}.c1[capacitance]"
+    if kind == "c":
+        return f"@c.{path}[capacitance]"
+    raise BudgetError(f"no read for a {kind}")
+
+
+class Setup:
+    def __init__(self, conveyor, subcircuits):
+        setup = CONVEYORS[conveyor]
+        self.conveyor = conveyor
+        self.drive = benches(conveyor)["drive"]
+        self.devices = budget_model.transistors(subcircuits, setup["cell"])
+        self.bias = {
+            name: found
+            for name, found in budget_model.transistors(subcircuits, "bias_tree").items()
+            if name in budget_model.LINE_DIODES + (budget_model.LINE_SINK,)
+        }
+        self.gates = [name for name, found in self.devices.items() if found.nodes[1] == budget_model.CASCODE_LINE]
+
+        # passives on the conveyor's pins, each with the read ngspice answers
+        self.passives = {}
+        if "x_resistor" in setup:
+            self.passives["r_x"] = [passive_read("rppd", f"{self.drive}.{setup['x_resistor']}")]
+        kind, name = setup["x_load"]
+        self.passives["c_x"] = [passive_read(kind, f"{self.drive}.{name}")]
+        if "compensation" in setup:
+            self.passives["c_comp"] = [passive_read("cap_cmim", f"{self.drive}.xc.{setup['compensation']}")]
+        if "z_load" in setup:
+            resistor, bank = setup["z_load"]
+            self.passives["r_q"] = [passive_read("rppd", f"{self.drive}.{resistor}")]
+            capacitors = budget_model.instances(subcircuits, "trim_bank", {"cap_cmim"})
+            if not capacitors:
+                raise BudgetError("trim_bank holds no capacitor")
+            self.passives["c_q"] = [passive_read("cap_cmim", f"{self.drive}.{bank}.{name}") for name in capacitors]
+
+    def reads(self):
+        reads = budget_model.operating_point_reads(f"{self.drive}.xc", self.devices)
+        reads += budget_model.operating_point_reads(f"{self.drive}.xbias", self.bias)
+        return reads + [read for group in self.passives.values() for read in group]
+
+    def loads(self, values):
+        found = {key: sum(budget_model.value(values, read) for read in group) for key, group in self.passives.items()}
+        for key, amount in found.items():
+            if amount <= 0:
+                raise BudgetError(f"{self.conveyor} reads {key} = {amount}")
+        return Loads(
+            g_x=1 / found["r_x"] if "r_x" in found else 0.0,
+            c_x=found["c_x"],
+            c_comp=found.get("c_comp", 0.0),
+            r_q=found.get("r_q", 0.0),
+            c_q=found.get("c_q", 0.0),
+        )
 
 
 def figure_name(conveyor, field, kind=""):
@@ -108,69 +160,41 @@ def run(text, columns, reads):
     return log, budget_model.parse_reads(log), lowpass.record("budget_ac.txt", columns)
 
 
-def conveyor_devices(devices, path):
-    prefix = f"{path}."
-    return {
-        device.path.removeprefix(prefix): device
-        for device in devices
-        if device.path.startswith(prefix) and device.kind in budget_model.TRANSISTOR_CELLS
-    }
-
-
 def figures():
     text = lowpass.deck(DECK, CODE)
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
     subcircuits = budget_model.read_subcircuits(netlist, text)
-
-    # every bench flattened, its ports at AC ground
-    devices = {}
-    for conveyor, setup in CONVEYORS.items():
-        for bench in benches(conveyor).values():
-            devices[bench] = budget_model.flatten(subcircuits, setup["bench"], bench)
+    setups = {conveyor: Setup(conveyor, subcircuits) for conveyor in CONVEYORS}
 
     # one run for the sweeps and the operating point
     columns = [name for conveyor in CONVEYORS for name in vector_names(conveyor)]
-    reads = [read for bench in devices.values() for read in budget_model.operating_point_reads(bench)]
+    reads = [f"@i.{benches(conveyor)['inject']}.ix[acmag]" for conveyor in CONVEYORS]
+    reads += [read for setup in setups.values() for read in setup.reads()]
     log, values, record = run(text, columns, reads)
     print(f"operating point at {lowpass.analysis_temperatures(log)} C, trim code {CODE}")
 
     pairs = {}
-    for conveyor, setup in CONVEYORS.items():
-        names = benches(conveyor)
-        injected = budget_model.value(values, f"@i.{names['inject']}.ix[acmag]")
+    for conveyor, setup in setups.items():
+        injected = budget_model.value(values, f"@i.{benches(conveyor)['inject']}.ix[acmag]")
         measured = conveyor_figures(conveyor, record.scale, record.vectors, injected)
 
-        # nodal equations of each bench, read the same way
-        vectors = {}
-        for bench in names.values():
-            model = budget_model.build_model(devices[bench], values)
-            vectors.update(model_vectors(model.solve(record.scale)))
-        modelled = conveyor_figures(conveyor, record.scale, vectors, injected)
-
-        # chapter's closed forms
-        transistors = {
-            name: budget_model.device_values(device, values)
-            for name, device in conveyor_devices(devices[names["drive"]], f"{names['drive']}.xc").items()
-        }
-        x_conductance = 0.0
-        if setup["x_resistor"]:
-            resistance = budget_model.value(values, f"@n.{names['drive']}.{setup['x_resistor']}.nr1[r_dc]")
-            if resistance <= 0:
-                raise BudgetError(f"the x resistor of {conveyor} reads {resistance} Ohm")
-            x_conductance = 1 / resistance
-        chapter = budget_model.chapter_figures(transistors, x_conductance)
+        devices = budget_model.operating_point(values, f"{setup.drive}.xc", setup.devices)
+        bias = budget_model.operating_point(values, f"{setup.drive}.xbias", setup.bias)
+        loads = setup.loads(values)
+        design = budget_model.design_figures(conveyor, devices, bias, setup.gates, loads, record.scale)
+        chapter = budget_model.chapter_figures(devices, loads.g_x)
 
         report(conveyor, measured)
-        report(conveyor, modelled, "_model")
+        report(conveyor, design, "_design")
         report(conveyor, chapter, "_chapter")
         for field in Figures._fields:
             if getattr(measured, field) is None:
                 continue
             name = f"{conveyor}_{FIGURES[field][0]}"
-            pairs[name] = (getattr(modelled, field), getattr(measured, field))
+            pairs[name] = (getattr(design, field), getattr(measured, field))
             lowpass.report(f"{name}_error_pct", budget_model.relative_error_pct(*pairs[name], name))
 
-    # worst of the model against ngspice
+    # worst of the design equations against ngspice
     name, error = budget_model.worst_error(pairs)
     print(f"worst error in {name}")
     lowpass.report("worst_error_pct", error)

@@ -1,9 +1,9 @@
-budget: each conveyor with its in-circuit loads, against its nodal model
+budget: each conveyor with its in-circuit loads, against its design equations
 .param code=7
 .include $ROOT/benches/levels.inc
 
-* The budget compares a model with ngspice at one operating point, so it needs
-* no trim search: the banks are held at code 7, the middle of the range.
+* The budget compares its design equations with ngspice at one operating point,
+* so it needs no trim search: the banks are held at code 7, the middle of the range.
 vsupply vdd 0 {vdd}
 vsource in 0 {vin_dc}
 vt3 t3 0 {vdd*floor(code/8)}
@@ -14,8 +14,7 @@ vt0 t0 0 {vdd*(code-2*floor(code/2))}
 * Each bench is one conveyor with the loads of its level and a bias tree of its
 * own. Its y is driven through the source resistance, an AC current can enter
 * its x pin, and an AC source can sit in series with its z pin. vmx and vmz
-* read the x and z currents. budget.py solves each bench whole as a nodal model
-* with its ports at AC ground. The bias tree stays in, because the impedance of
+* read the x and z currents. The bias tree stays in, because the impedance of
 * the cascode line lowers the mirror pole of ccii_pos by about a quarter.
 
 * ccii_pos with R1 on x and Rq and C1 on z, returned to in, as in integrator_lossy
