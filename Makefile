@@ -41,6 +41,40 @@ crossings: | build
 		done; \
 	done; exit $$status
 
+.PHONY: loopgain stability-runs
+SIM_JOBS ?= 2
+
+# each conveyor's internal loop gain at the three corners, printed and not judged
+loopgain: | build
+	@signoff sim $(MAIN) loopgain --corner tt,slow_cold,fast_hot -j $(SIM_JOBS) --out build/loopgain_runs > build/loopgain.log 2>&1; \
+	status=$$?; cat build/loopgain.log; grep 'no crossover' build/loopgain_runs/spec/loopgain/*/command.log; exit $$status
+
+# stability bench over 30 mismatch seeds at tt, and with 0.1 ns edges at the three corners
+stability-runs: | build
+	@status=0; \
+	signoff sim $(MAIN) stability --corner tt --samples 30 -j $(SIM_JOBS) --out build/stability_seeds > build/stability_seeds.log 2>&1 || status=1; \
+	signoff sim $(MAIN) stability --corner tt,slow_cold,fast_hot --at edge=1e-10 -j $(SIM_JOBS) --out build/stability_edges > build/stability_edges.log 2>&1 || status=1; \
+	cat build/stability_seeds.log build/stability_edges.log > build/stability_runs.log; \
+	echo "30 mismatch seeds at tt, 1 ns edges:" >> build/stability_runs.log; \
+	$(PYTHON) benches/stability.py 30 build/stability_seeds/spec/stability/tt_sample_*/command.log >> build/stability_runs.log 2>&1 || status=1; \
+	echo "0.1 ns edges at tt, slow_cold and fast_hot:" >> build/stability_runs.log; \
+	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/*/command.log >> build/stability_runs.log 2>&1 || status=1; \
+	cat build/stability_runs.log; exit $$status
+
+.PHONY: noise-contributions bank-hot
+
+# each device's share of the output noise at the three corners, printed and not judged
+noise-contributions: | build
+	@signoff sim $(MAIN) noise_devices --corner tt,slow_cold,fast_hot -j 2 --out build/noise_devices > build/noise_devices.log 2>&1; \
+	status=$$?; for log in build/noise_devices/spec/noise_devices/*/command.log; do echo "$$log"; cat "$$log"; done; \
+	grep -E 'rror|failed' build/noise_devices.log; exit $$status
+
+# every trim code at 125 C and both supplies; fails when an open switch passes 1 % of its bit's current
+bank-hot: | build
+	@signoff sim $(MAIN) bank_hot --corner fast_hot --at vdd=1.08,1.32 -j 2 --out build/bank_hot > build/bank_hot.log 2>&1; \
+	status=$$?; for log in build/bank_hot/spec/bank_hot/*/command.log; do echo "$$log"; cat "$$log"; done; \
+	grep -E 'rror|failed' build/bank_hot.log; exit $$status
+
 plots:
 	$(PYTHON) doc/plots.py
 

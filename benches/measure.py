@@ -446,3 +446,305 @@ def worst(values, kind):
     if kind == "min":
         return float(values.min())
     raise MeasurementError(f"kind must be 'max' or 'min', got {kind!r}")
+
+
+class LoopFigures(NamedTuple):
+    low_frequency_gain_db: float
+    low_frequency_phase_deg: float
+    peak_gain_db: float
+    peak_hz: float
+    least_return_difference: float
+    crossover_hz: float | None
+    phase_margin_deg: float | None
+
+
+def tian_loop_gain(v_output, v_input, i_probe, injected_current=1.0):
+    # Voltage run: v_output and v_input on either side of the probe source, the
+    # loop's output side first. Current run: i_probe through the probe source
+    # toward the loop's input, with injected_current entering the output side.
+    v_output = np.asarray(v_output, dtype=complex)
+    v_input = np.asarray(v_input, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+    if not (v_output.ndim == 1 and v_output.shape == v_input.shape == i_probe.shape):
+        raise MeasurementError("probe vectors must be one-dimensional and of equal length")
+    if v_output.size == 0:
+        raise MeasurementError("probe vectors are empty")
+    if not all(np.all(np.isfinite(vector)) for vector in (v_output, v_input, i_probe)):
+        raise MeasurementError("a probe vector holds a value that is not finite")
+    injected_current = _finite(injected_current, "injected_current")
+    if injected_current == 0:
+        raise MeasurementError("injected current is zero")
+    if np.any(v_input == 0) or np.any(i_probe == 0):
+        raise MeasurementError("the loop's input side carries no signal, so the loop is not closed through the probe")
+
+    voltage_ratio = -v_output / v_input
+    current_ratio = (injected_current - i_probe) / i_probe
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasurementError("voltage and current ratios cancel")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_figures(frequency, loop_gain):
+    frequency, loop_gain = _sweep(frequency, np.asarray(loop_gain, dtype=complex), "loop gain")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise MeasurementError(f"zero loop gain at {frequency[np.argmax(magnitude == 0)]:.4g} Hz")
+    gain_db = 20 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    peak = int(np.argmax(gain_db))
+    least_return_difference = float(np.min(np.abs(1 + loop_gain)))
+
+    # first pass through 0 dB
+    crossings = np.flatnonzero(np.sign(gain_db[:-1]) != np.sign(gain_db[1:]))
+    if crossings.size == 0:
+        return LoopFigures(float(gain_db[0]), float(phase[0]), float(gain_db[peak]), float(frequency[peak]),
+                           least_return_difference, None, None)
+    k = int(crossings[0])
+    fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+    log_frequency = np.log10(frequency)
+    crossover = 10 ** (log_frequency[k] + fraction * (log_frequency[k + 1] - log_frequency[k]))
+    crossover_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+
+    # A loop that is negative feedback at low frequency keeps its phase history,
+    # so a lag past -180 degrees reads as a negative margin. One that starts as
+    # positive feedback has no such reference, and its margin is the angle to -1.
+    if abs(phase[0]) <= 90:
+        margin = 180 - abs(crossover_phase)
+    else:
+        margin = 180 - abs((crossover_phase + 180) % 360 - 180)
+    return LoopFigures(float(gain_db[0]), float(phase[0]), float(gain_db[peak]), float(frequency[peak]),
+                       least_return_difference, float(crossover), float(margin))
+
+
+def held_start(values, level, tolerance=10e-3):
+    values = np.asarray(values, dtype=float)
+    level = _finite(level, "level")
+    tolerance = _finite(tolerance, "tolerance")
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError("the held node has no samples")
+    if not math.isfinite(values[0]):
+        raise MeasurementError("the held node's first sample is not finite")
+    if abs(values[0] - level) > tolerance:
+        raise MeasurementError(
+            f"the held node starts at {values[0]:.4g} V, not within {tolerance * 1e3:.3g} mV of {level:.4g} V, "
+            "so the initial condition did not reach it"
+        )
+    return float(values[0])
+
+
+def printed_figures(text, names):
+    # lines of the form "name = number", as every bench prints them
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or name.strip() not in found:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"{name.strip()} = {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name.strip()} is not finite")
+        found[name.strip()].append(number)
+    for name, numbers in found.items():
+        if len(numbers) != 1:
+            raise MeasurementError(f"{name} is printed {len(numbers)} times, not once")
+    return {name: numbers[0] for name, numbers in found.items()}
+
+
+def worst_of_runs(logs, names, runs, limit):
+    # the largest of each figure over the runs' logs, and every figure above the limit
+    if len(logs) != runs:
+        raise MeasurementError(f"{len(logs)} run logs where {runs} runs were made")
+    limit = _finite(limit, "limit")
+    worst_figures = {}
+    missed = []
+    for where, text in logs.items():
+        for name, value in printed_figures(text, names).items():
+            if name not in worst_figures or value > worst_figures[name][0]:
+                worst_figures[name] = (value, where)
+            if value > limit:
+                missed.append((name, value, where))
+    return worst_figures, missed
+
+
+def window_mean(time, values, start, stop):
+    time, values = _waveform(time, values)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} s to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(window_values, window_time) / (stop - start))
+
+
+def offset_weights(r1, r2, rq):
+    # Volts at out per unit error, from the nodal equations at DC with every
+    # node taken against in. Errors are x minus y (V), z current out of z less
+    # +i_x for ccii_pos and -i_x for ccii_neg (A), and current drawn out of the
+    # node by y (A).
+    r1, r2, rq = (_finite(value, name) for value, name in ((r1, "r1"), (r2, "r2"), (rq, "rq")))
+    if min(r1, r2, rq) <= 0:
+        raise MeasurementError(f"resistances must be positive: r1 {r1:.4g}, r2 {r2:.4g}, rq {rq:.4g}")
+    loop = r1 * r2 / rq
+    return {
+        "xy_offset": {"pos": -1.0, "neg": -r1 / rq, "buffer": 1.0},
+        "z_error": {"pos": -r1, "neg": loop},
+        "y_current": {"pos": -loop, "neg": r1, "buffer": -loop},
+    }
+
+
+def offset_shares(resistance, errors):
+    missing = {"r1", "r2", "rq"} - set(resistance)
+    if missing:
+        raise MeasurementError(f"no value for {sorted(missing)}")
+    weights = offset_weights(resistance["r1"], resistance["r2"], resistance["rq"])
+    if set(errors) != set(weights):
+        raise MeasurementError(f"errors {sorted(errors)} are not {sorted(weights)}")
+    shares = {"pos": 0.0, "neg": 0.0, "buffer": 0.0}
+    for kind, by_conveyor in weights.items():
+        if set(errors[kind]) != set(by_conveyor):
+            raise MeasurementError(f"{kind} is given for {sorted(errors[kind])}, not {sorted(by_conveyor)}")
+        for conveyor, weight in by_conveyor.items():
+            shares[conveyor] += weight * _finite(errors[kind][conveyor], f"{kind} of {conveyor}")
+    return shares
+
+
+class RawPlot(NamedTuple):
+    names: list[str]
+    values: np.ndarray
+
+
+def read_ascii_raw(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise MeasurementError(f"{path} holds no values")
+
+    # header
+    fields = {}
+    for line in head.partition("\nVariables:\n")[0].splitlines():
+        key, colon, value = line.partition(":")
+        if colon:
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasurementError(f"{path} is not a real plot")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path} has no variable or point count") from error
+    variables = head.partition("\nVariables:\n")[2].splitlines()
+    if len(variables) != count or count < 2 or points < 1:
+        raise MeasurementError(f"{path} lists {len(variables)} variables where it counts {count}")
+    names = []
+    for index, line in enumerate(variables):
+        words = line.split()
+        if len(words) < 3 or words[0] != str(index):
+            raise MeasurementError(f"{path}: variable line {line!r} is out of order")
+        names.append(words[1].lower())
+
+    # values, each point led by its index
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise MeasurementError(f"{path} holds {len(tokens)} values where {points} points of {count} are counted")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: a value is not a number") from error
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: point indices are out of order or a value is not finite")
+    return RawPlot(names, table[:, 1:].T)
+
+
+def device_noise(plot, low, high):
+    # Each device's own total is onoise_<device>; its generators add a suffix
+    # to that name, and the kit repeats some generator names.
+    if plot.names[0] != "frequency":
+        raise MeasurementError(f"the plot's scale is {plot.names[0]}, not frequency")
+    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in known if other != name)]
+    if not devices:
+        raise MeasurementError("the plot holds no device noise")
+    if len(set(devices)) != len(devices):
+        raise MeasurementError("a device's noise is listed twice")
+    frequency = plot.values[0]
+    return {
+        name.removeprefix("onoise_"): integrate_noise(frequency, plot.values[plot.names.index(name)], low, high)
+        for name in devices
+    }
+
+
+def spectrum_noise(plot, low, high):
+    if plot.names[0] != "frequency" or plot.names.count("onoise_spectrum") != 1:
+        raise MeasurementError("the plot holds no single output noise spectrum")
+    return integrate_noise(plot.values[0], plot.values[plot.names.index("onoise_spectrum")], low, high)
+
+
+def noise_groups(contributions, prefixes):
+    # each device goes to the group of its longest matching path prefix
+    groups = dict.fromkeys(prefixes, 0.0)
+    groups["other"] = 0.0
+    for device, rms in contributions.items():
+        path = device.split(".", 1)[1] if "." in device else device
+        matches = [(len(prefix), group) for group, options in prefixes.items() for prefix in options
+                   if path == prefix or path.startswith(prefix + ".")]
+        groups[max(matches)[1] if matches else "other"] += _finite(rms, device) ** 2
+    return {group: math.sqrt(power) for group, power in groups.items()}
+
+
+def largest(contributions, count):
+    if count < 1:
+        raise MeasurementError("count must be at least one")
+    ranked = sorted(contributions.items(), key=lambda item: (-_finite(item[1], item[0]), item[0]))
+    return ranked[:count]
+
+
+def open_switch_current(gds, gm, gmb, cds, frequency, v_drain, v_source):
+    # Bound on the channel current of an open switch with its gate and bulk at
+    # AC ground. It holds whichever side the device takes as its source, and
+    # leaves out the junctions, whose current returns to vss.
+    values = [_finite(value, name) for value, name in ((gds, "gds"), (gm, "gm"), (gmb, "gmb"), (cds, "cds"),
+                                                         (frequency, "frequency"))]
+    gds, gm, gmb, cds, frequency = values
+    v_drain, v_source = complex(v_drain), complex(v_source)
+    if not (np.isfinite(v_drain) and np.isfinite(v_source)):
+        raise MeasurementError("a switch voltage is not finite")
+    through = abs(gds) + 2 * math.pi * frequency * abs(cds)
+    return through * abs(v_drain - v_source) + (abs(gm) + abs(gmb)) * max(abs(v_drain), abs(v_source))
+
+
+def _magnitude(value, name):
+    value = complex(value)
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return abs(value)
+
+
+def open_bit_ratios(open_currents, closed_currents, bits=4):
+    # worst ratio of each bit over the codes that leave it open, and that code
+    codes = 2**bits
+    for name, currents in (("open", open_currents), ("closed", closed_currents)):
+        if set(currents) != set(range(codes)):
+            raise MeasurementError(f"{name} currents are given for codes {sorted(currents)}, not 0 to {codes - 1}")
+    worst = {}
+    for bit in range(bits):
+        mask = 1 << bit
+        for code in range(codes):
+            if code & mask:
+                continue
+            closed = _magnitude(closed_currents[code | mask][bit], f"closed current of bit {bit}")
+            if closed == 0:
+                raise MeasurementError(f"bit {bit} carries no current when closed at code {code | mask}")
+            ratio = _magnitude(open_currents[code][bit], f"open current of bit {bit}") / closed
+            if bit not in worst or ratio > worst[bit][0]:
+                worst[bit] = (ratio, code)
+    return worst

@@ -8,10 +8,10 @@ vsource source 0 {vin_dc}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(in) v(out)
 tran 10n 4u
-meas tran out_dc avg v(out) from=3u to=4u
-meas tran in_dc avg v(in) from=3u to=4u
-let offset_mv = (out_dc - in_dc)*1e3
-echo offset_mv = $&offset_mv
+wrdata offset.txt v(in) v(out)
 .endc
 .end

@@ -4,6 +4,7 @@ stability: x of each conveyor for a 20 mV y step, in circuit
 .include $ROOT/circuits/integrator_lossy.spice
 .include $ROOT/circuits/integrator.spice
 .param step=20m
+.param edge=1n
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibench}
@@ -16,7 +17,7 @@ vt0 t0 0 {vdd*(code-2*floor(code/2))}
 Xbias ibias vbn vbp vbpc vdd 0 bias_tree
 
 * y steps through the source impedance
-vstep step 0 pwl(0 {vin_dc} 100n {vin_dc} 101n {vin_dc+step})
+vstep step 0 pwl(0 {vin_dc} 100n {vin_dc} {100n+edge} {vin_dc+step})
 rstep1 step y1 {rsource}
 rstep2 step y2 {rsource}
 rstep3 step y3 {rsource}

@@ -13,6 +13,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 20u 0 5n
-wrdata startup_held.txt v(out) v(in)
+wrdata startup_held.txt v(out) v(in) v(xdut.v2)
 .endc
 .end
