@@ -33,13 +33,21 @@ signoff: | build
 	done; \
 	echo "pending rows:"; cat signoff/pending; exit $$status
 
-crossings: | build
-	@status=0; for point in "fast_hot --at vdd=1.08" "slow_cold --at vdd=1.32" "slow_cold --at temp=125" "fast_hot --at temp=-40"; do \
-		for bench in startup stability headroom thd function; do \
-			signoff sim $(MAIN) $$bench --corner $$point > build/crossing.log 2>&1 || status=1; \
+crossings: build/crossings.toml
+	@status=0; for point in "fast_hot --at vdd=1.08" "slow_cold --at vdd=1.32" "slow_cold --at temp=125" "fast_hot --at temp=-40" slow_bcs fast_wcs; do \
+		for bench in startup stability headroom thd function fc; do \
+			echo "$$point: $$bench"; \
+			signoff sim build/crossings.toml $$bench --corner $$point > build/crossing.log 2>&1 || status=1; \
 			grep -E '^row |rror' build/crossing.log; \
 		done; \
 	done; exit $$status
+
+# the configuration with the passive corners crossed against the transistor corners
+build/crossings.toml: $(MAIN) | build
+	@printf '%s\n' 'include = "$(MAIN)"' '' \
+		'[[corner]]' 'name = "slow_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = -40' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' '' \
+		'[[corner]]' 'name = "fast_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 125' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $@
+	@signoff validate $@ > /dev/null
 
 .PHONY: loopgain stability-runs
 SIM_JOBS ?= 2
@@ -61,7 +69,7 @@ stability-runs: | build
 	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/*/command.log >> build/stability_runs.log 2>&1 || status=1; \
 	cat build/stability_runs.log; exit $$status
 
-.PHONY: noise-contributions bank-hot
+.PHONY: noise-contributions bank-hot breakdown
 
 # each device's share of the output noise at the three corners, printed and not judged
 noise-contributions: | build
@@ -74,6 +82,12 @@ bank-hot: | build
 	@signoff sim $(MAIN) bank_hot --corner fast_hot --at vdd=1.08,1.32 -j 2 --out build/bank_hot > build/bank_hot.log 2>&1; \
 	status=$$?; for log in build/bank_hot/spec/bank_hot/*/command.log; do echo "$$log"; cat "$$log"; done; \
 	grep -E 'rror|failed' build/bank_hot.log; exit $$status
+
+# the model's share of each conveyor parameter in fc's supply spread, and in its mismatch spread at tt
+breakdown: | build
+	@signoff sim $(MAIN) breakdown --corner tt,slow_cold,fast_hot -j 3 --out build/breakdown > build/breakdown.log 2>&1; \
+	status=$$?; for log in build/breakdown/spec/breakdown/*/command.log; do echo "$$log"; cat "$$log"; done; \
+	grep -E 'rror|failed' build/breakdown.log; exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

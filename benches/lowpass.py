@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
-TARGET_HZ = 10.2e6
+TARGET_HZ = 10.15e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 
@@ -25,8 +25,12 @@ def environment(name):
     return value
 
 
-def header(temp=None, vdd=None):
+def header(temp=None, vdd=None, nominal=False):
     text = Path(environment("SIGNOFF_HEADER")).read_text()
+
+    # the code is chosen for the process corner, not for one part
+    if nominal:
+        text = re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text, flags=re.M)
 
     # the trim search runs at its own temperature and supply
     if temp is not None:
@@ -48,7 +52,7 @@ def expand(text):
     return "\n".join(lines)
 
 
-def deck(name, code, temp=None, vdd=None, **parameters):
+def deck(name, code, temp=None, vdd=None, nominal=False, **parameters):
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = body.partition("\n")
     body = expand(body)
@@ -57,7 +61,7 @@ def deck(name, code, temp=None, vdd=None, **parameters):
         if count != 1:
             raise BenchError(f"{name}.sp has no single {key} parameter")
     netlist = environment("SIGNOFF_NETLIST")
-    return f"{title}\n{header(temp, vdd)}\n.include {netlist}\n{body}"
+    return f"{title}\n{header(temp, vdd, nominal)}\n.include {netlist}\n{body}"
 
 
 def ngspice(text, name):
@@ -78,7 +82,7 @@ def analysis_temperatures(log):
 
 
 def search_code(label="search"):
-    log = ngspice(deck("search", 0, SEARCH_TEMP, SEARCH_VDD), label)
+    log = ngspice(deck("search", 0, SEARCH_TEMP, SEARCH_VDD, nominal=True), label)
 
     # the log must show that the search ran at 27 C and 1.2 V
     temperatures = analysis_temperatures(log)

@@ -14,8 +14,8 @@ XN0 vbn vbn vss vss sg13_lv_nmos w=64u l=2u ng=8 $ vbn diode, 5 uA per 8 um fing
 
 * pmos cascode line, a replica of the mirror diode and cascode
 XP2 pc1 pc1 vdd vdd sg13_lv_pmos w=20u l=0.26u ng=2 $ XT4's density
-XP3 vbpc vbpc pc1 vdd sg13_lv_pmos w=20u l=0.26u ng=2 $ the cascodes' density
-XM2 vbpc vbw vss vss sg13_lv_nmos w=64u l=2u ng=8 $ 10 uA in weak inversion, vbpc is under 0.1 V at slow, 1.08 V, -40 C
+XP3 vbpc vbpc pc1 pc1 sg13_lv_pmos w=20u l=0.26u ng=2 $ the cascodes' density, body on its source like them
+XM2 vbpc vbw vss vss sg13_lv_nmos w=64u l=2u ng=8 $ 10 uA in weak inversion, vbpc is near 0.15 V at slow, 1.08 V, -40 C
 
 * weak-inversion line for the stack sink
 XP4 vbw vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 uA, two fingers of XP0

@@ -7,12 +7,15 @@ XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 160 uA at 1.25 uA/um, wea
 XT1 g g y vss sg13_lv_nmos w=16u l=1u ng=4 $ one eighth of XT2, so its VGS equals XT2's at 20 uA
 
 * pmos mirror, weak inversion for the x headroom
+* Each cascode sits in a well of its own tied to its source. Without body effect
+* its gate drop matches XP3's, and the sink of the vbpc stack keeps 20 mV of
+* headroom at slow, 1.08 V, -40 C.
 XT4 d4 d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ 0.5 uA/um keeps VSG near 0.49 V at slow and -40 C
 XT3 g d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds T1
 XT5 d5 d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds the y return
-XT5C d7 vbpc d5 vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT5's drain at XT4's
+XT5C d7 vbpc d5 d5 sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT5's drain at XT4's
 XT6 d6 d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ full copy of XT4 to z
-XT6C z vbpc d6 vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ raises r_z, holds XT6's drain at XT4's
+XT6C z vbpc d6 d6 sg13_lv_pmos w=320u l=0.26u ng=32 $ raises r_z, holds XT6's drain at XT4's
 
 * y current return
 XT7 d7 d7 vss vss sg13_lv_nmos w=64u l=4u ng=8 $ L 4 um for a low y conductance

@@ -78,3 +78,27 @@ def test_analysis_temperatures():
     log += "\nDoing analysis at TEMP = -40.000000 and TNOM"
     assert lowpass.analysis_temperatures(log) == [-40.0, 27.0]
     assert lowpass.analysis_temperatures("no analysis") == []
+
+
+MISMATCH_HEADER = """* tt sample 3
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ_mismatch
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=3
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_nominal_header_drops_mismatch(signoff_files, monkeypatch):
+    (signoff_files / "header.spice").write_text(MISMATCH_HEADER)
+    text = lowpass.header(nominal=True)
+    assert "mos_tt\n" in text
+    assert "res_typ\n" in text
+    assert "_mismatch" not in text
+    assert "mos_tt_mismatch" in lowpass.header()
+
+
+def test_search_deck_is_nominal(signoff_files):
+    (signoff_files / "header.spice").write_text(MISMATCH_HEADER)
+    assert "_mismatch" not in lowpass.deck("search", 0, 27, 1.2, nominal=True)
