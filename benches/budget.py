@@ -101,9 +101,9 @@ class Setup:
         self.bias = {
             name: found
             for name, found in budget_model.transistors(subcircuits, "bias_tree").items()
-            if name in budget_model.LINE_DIODES + (budget_model.LINE_SINK,)
+            if name in budget_model.BIAS_DEVICES
         }
-        self.gates = [name for name, found in self.devices.items() if found.nodes[1] == budget_model.CASCODE_LINE]
+        self.wiring = budget_model.wiring(self.devices)
 
         # passives on the conveyor's pins, each with the read ngspice answers
         self.passives = {}
@@ -181,7 +181,7 @@ def figures():
         devices = budget_model.operating_point(values, f"{setup.drive}.xc", setup.devices)
         bias = budget_model.operating_point(values, f"{setup.drive}.xbias", setup.bias)
         loads = setup.loads(values)
-        design = budget_model.design_figures(conveyor, devices, bias, setup.gates, loads, record.scale)
+        design = budget_model.design_figures(conveyor, devices, bias, setup.wiring, loads, record.scale)
         chapter = budget_model.chapter_figures(devices, loads.g_x)
 
         report(conveyor, measured)

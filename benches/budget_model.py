@@ -20,6 +20,12 @@ LINE_DIODES = ("xp2", "xp3")
 LINE_SINK = "xm2"
 CASCODE_LINE = "vbpc"
 
+# the sink line: the diode XN0, fed by XP1
+SINK_DIODE = "xn0"
+SINK_FEED = "xp1"
+SINK_LINE = "vbn"
+BIAS_DEVICES = LINE_DIODES + (LINE_SINK, SINK_DIODE, SINK_FEED)
+
 
 class BudgetError(lowpass.BenchError):
     pass
@@ -113,6 +119,36 @@ def transistors(subcircuits, cell):
     return found
 
 
+class Cascode(NamedTuple):
+    copy: str
+    gate: str
+    drain: str
+
+
+class Wiring(NamedTuple):
+    cascodes: dict
+    sinks: dict
+
+
+# each cascode on vbpc over the copy whose drain is its source, and each sink
+# on vbn with its drain node
+def wiring(devices):
+    cascodes, sinks = {}, {}
+    for name, top in devices.items():
+        drain, gate, source, _ = top.nodes
+        if gate == SINK_LINE:
+            sinks[name] = drain
+        if gate != CASCODE_LINE:
+            continue
+        copies = [other for other, below in devices.items() if below.nodes[0] == source]
+        if len(copies) != 1:
+            raise BudgetError(f"{name}'s source {source} has {len(copies)} drains under it")
+        cascodes[name] = Cascode(copies[0], devices[copies[0]].nodes[1], drain)
+    if not cascodes or not sinks:
+        raise BudgetError(f"no cascode on {CASCODE_LINE} or no sink on {SINK_LINE}")
+    return Wiring(cascodes, sinks)
+
+
 def transistor_reads(path, name, kind):
     return {parameter: f"@n.{path}.{name}.n{kind}[{parameter}]" for parameter in TRANSISTOR_PARAMETERS}
 
@@ -144,10 +180,33 @@ def value(values, read):
 
 
 def operating_point(values, path, devices):
-    return {
-        name: {parameter: value(values, read) for parameter, read in transistor_reads(path, name, device.kind).items()}
-        for name, device in devices.items()
-    }
+    found = {}
+    for name, device in devices.items():
+        op = {parameter: value(values, read) for parameter, read in transistor_reads(path, name, device.kind).items()}
+        _, _, source, bulk = device.nodes
+        found[name] = bulk_on_source(op) if bulk == source else op
+    return found
+
+
+# A device whose bulk sits on its own source has no body effect, and its drain
+# junction lies between drain and source. This holds for the PMOS cascodes in
+# wells of their own as much as for every device on a rail, so the bulk's row
+# and column of the charge matrix fold into the source's.
+def bulk_on_source(op):
+    def folded(row, column):
+        rows, columns = ("sb" if row == "s" else row), ("sb" if column == "s" else column)
+        return sum(op[f"c{r}{c}"] * (1 if r == c else -1) for r in rows for c in columns)
+
+    found = dict(op, gmb=0.0, cjs=0.0, cjd=0.0)
+    for row in TERMINALS:
+        for column in TERMINALS:
+            if "b" in (row, column):
+                found[f"c{row}{column}"] = 0.0
+            elif row == column:
+                found[f"c{row}{column}"] = folded(row, column) + (op["cjd"] if row in "ds" else 0.0)
+            else:
+                found[f"c{row}{column}"] = -folded(row, column) + (op["cjd"] if {row, column} == {"d", "s"} else 0.0)
+    return found
 
 
 def at_first(values, name):
@@ -329,7 +388,8 @@ def z_resistance_neg(devices):
 
 
 # The x pole keeps the node equations above with their capacitances and the
-# mirror inside the loop, k(s) = (a3 gm3 - s Cfb)/(G4 + s Cd4):
+# mirror inside the loop, k(s) = (a3 gm3 - s Cfb)/Y4, with Y4 the admittance of
+# the diode node d4 given further below:
 #   g:  (g1 + s Cg) vg = (a1 + s Cgy) vy + s Cgx vx + k(s) i_d
 #   x:  gm2 vg/e + s Cxg vg = (G_x + b2/e + s Cx) vx
 #   d4: i_d = (Pg vg - Px vx)/e,  Pg = gm2 - s Cdg,  Px = b2 + s cds2
@@ -364,11 +424,11 @@ def gate_capacitance(devices, loads):
     return total
 
 
-def loop_gain(devices, s):
+def loop_gain(devices, mirror, s):
     loop = core(devices)
     t2, t3 = device(devices, "xt2"), device(devices, "xt3")
     feedback = coupling(t2, "g", "d") + (0.0 if "xt3p" in devices else coupling(t3, "d", "g"))
-    return (loop.k * loop.g4 - s * feedback) / (loop.g4 + s * mirror_capacitance(devices))
+    return (loop.k * loop.g4 - s * feedback) / mirror
 
 
 def drain_drive(devices, s):
@@ -377,11 +437,11 @@ def drain_drive(devices, s):
     return t2["gm"] - s * into_d4, core(devices).b2 + s * t2["cds"]
 
 
-def x_response(devices, loads, frequency):
+def x_response(devices, bias, cascodes, loads, frequency):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     loop = core(devices)
     t1, t2, i1 = (device(devices, name) for name in ("xt1", "xt2", "xi1"))
-    k = loop_gain(devices, s)
+    k = loop_gain(devices, mirror_admittance(devices, bias, cascodes, s), s)
     drive_g, drive_x = drain_drive(devices, s)
     c_gy = coupling(t1, "gd", "s") + loads.c_comp
     c_gx = coupling(t2, "g", "s")
@@ -392,79 +452,225 @@ def x_response(devices, loads, frequency):
     return (loop.a1 + s * c_gy) * m / (g * n + (k * drive_x / loop.e - s * c_gx) * m)
 
 
-# The mirror pole is read from the current that follows T2's drain, so each
-# form is the diode node d4, Cd4 = T4's diode, the gates of T3, T5 and T6 and
-# the drains on d4, against G4' = G4 + gds2, times what stands after it.
-def mirror_response(devices, s):
-    conductance = core(devices).g4 + device(devices, "xt2")["gds"]
-    return 1 / (1 + s * mirror_capacitance(devices) / conductance)
-
-
-# A cascode whose gate line has the admittance G + sC outside its own Cgs lets
-# the line follow its source by beta = s Cgs/(G + s(C + Cgs)), so it passes
-#   (gc - gm beta)/(gc + gds_copy + s Cs + s Cgs (1 - beta) - gm beta)
-# of its copy's current, gc = gm + gmb + gds. The bench's line is a diode
-# stack at 10 uA, about 7 kOhm, so the line follows from some 40 MHz up.
-def cascode_response(copy, cascode, line, s):
-    through = cascode["gm"] + cascode["gmb"] + cascode["gds"]
-    c_gs = coupling(cascode, "s", "g")
-    beta = s * c_gs / (line[0] + s * (line[1] + c_gs))
-    c_s = node_capacitance(copy, "d") + node_capacitance(cascode, "s") - c_gs
-    passed = through - cascode["gm"] * beta
-    return passed / (passed + copy["gds"] + s * c_s + s * c_gs * (1 - beta))
-
-
-def line_admittance(bias, devices, gates, driven):
+# the cascode line
+#
+# Every cascode k on vbpc stands on a copy whose drain is k's source. With
+# the line held, the source node has the admittance
+#   Y_k = gm_k + gmb_k + gds_k + gds_copy + s(Cd_copy + Cs_k)
+# and the copy pushes i_k = -(gm_copy - s Cdg_copy) v into it for a swing v on
+# its gate. Where k's drain moves, (gds_k + s Csd_k) v_drain adds to i_k, which
+# matters for T3P under g, since it carries g's swing wholly to d3 where it
+# leaves saturation. The line itself is the diode stack XP2, XP3 on XM2 (G, about
+# 7 kOhm at 10 uA) with every gate on it (C). Each source pulls the line
+# through Cgs_k, and the line pulls each source back through gm_k + s Csg_k,
+# so substituting every source into the line's node equation gives
+#   v_line = (sum s Cgs_k i_k/Y_k + sum s Cgd_k v_drain) /
+#            (G + s C - sum s Cgs_k (gm_k + s Csg_k)/Y_k)
+#   v_k = (i_k + (gm_k + s Csg_k) v_line)/Y_k
+# The line follows the sources from some 40 MHz up, about 0.7 of their swing
+# beyond 200 MHz, and a cascode then passes only gm_k (1 - v_line/v_k). Cgs_k
+# and Csg_k differ, because PSP gives the source its own share of the channel
+# charge.
+def line_admittance(devices, bias, cascodes):
     upper, lower = (device(bias, name) for name in LINE_DIODES)
     upper = upper["gm"] + upper["gds"]
     lower = lower["gm"] + lower["gmb"] + lower["gds"]
     sink = device(bias, LINE_SINK)
     conductance = upper * lower / (upper + lower) + sink["gds"]
     capacitance = node_capacitance(device(bias, LINE_DIODES[1]), "gd") + node_capacitance(sink, "d")
-    capacitance += sum(node_capacitance(device(devices, name), "g") for name in gates if name != driven)
+    capacitance += sum(node_capacitance(device(devices, name), "g") for name in cascodes)
     return conductance, capacitance
 
 
-# ccii_pos: d4, the z cascode T6C on its line, and the share of z's current
-# that XI2 takes from the load Rq || C1. The bench reads against 100 kHz,
-# where XI2 takes gds_I2 Rq of it, while above the C1 corner (about 15 MHz)
-# it takes none.
-def mirror_pole_pos(devices, bias, gates, loads, frequency):
+def line_response(devices, bias, cascodes, nodes, s):
+    conductance, capacitance = line_admittance(devices, bias, cascodes)
+    pushed, load, sources = 0.0, conductance + s * capacitance, {}
+    for name, cascode in cascodes.items():
+        top, copy = device(devices, name), device(devices, cascode.copy)
+        admittance = top["gm"] + top["gmb"] + top["gds"] + copy["gds"]
+        admittance = admittance + s * (node_capacitance(copy, "d") + node_capacitance(top, "s"))
+        current = -(copy["gm"] - s * coupling(copy, "d", "g")) * nodes.get(cascode.gate, 0.0)
+        current = current + (top["gds"] + s * coupling(top, "s", "d")) * nodes.get(cascode.drain, 0.0)
+        pull = top["gm"] + s * coupling(top, "s", "g")
+        pushed = pushed + s * coupling(top, "g", "s") * current / admittance
+        pushed = pushed + s * coupling(top, "g", "d") * nodes.get(cascode.drain, 0.0)
+        load = load - s * coupling(top, "g", "s") * pull / admittance
+        sources[name] = (current, pull, admittance)
+    line = pushed / load
+    return line, {name: (current + pull * line) / admittance for name, (current, pull, admittance) in sources.items()}
+
+
+# what a cascode passes into its drain, the drain held
+def cascode_current(top, source, line, s):
+    through = top["gm"] + top["gmb"] + top["gds"]
+    return through * source - top["gm"] * line + s * (coupling(top, "d", "s") * source + coupling(top, "d", "g") * line)
+
+
+# The diode node d4 carries Cd4 (T4's diode, the gates of T3, T5 and T6 and the
+# drains on d4) against G4. A copy whose drain stands on a cascode swings that
+# drain by A = v_k/v_d4, two to three times v_d4 against its phase once the
+# line follows, so its gate-drain charge loads d4 by (1 - A) Cgd. The line is
+# taken as driven by d4 alone here.
+def mirror_admittance(devices, bias, cascodes, s):
+    _, sources = line_response(devices, bias, cascodes, {"d4": 1.0}, s)
+    miller = sum(
+        coupling(device(devices, cascode.copy), "g", "d") * sources[name]
+        for name, cascode in cascodes.items()
+        if cascode.gate == "d4"
+    )
+    return core(devices).g4 + s * (mirror_capacitance(devices) - miller)
+
+
+# With y driven, each mirror pole is read against the x pin's current. For
+# vx = 1 the x node gives vg = N/M, T2's drain takes i2 = (Pg vg - Px)/e and
+# the pin passes G_x + s C_w (R1 or R2 and the wire). i2 exceeds the pin's
+# current by what XI1 and the x node's capacitance draw, some 6 % at 300 MHz.
+# A further current drawn from x reaches T2's drain as Pg/(e M) of it.
+def y_drive(devices, loads, s):
+    loop = core(devices)
+    t2, i1 = device(devices, "xt2"), device(devices, "xi1")
+    m = t2["gm"] / loop.e + s * coupling(t2, "s", "g")
+    c_x = node_capacitance(t2, "s") + node_capacitance(i1, "d") + loads.c_x
+    n = loads.g_x + i1["gds"] + loop.b2 / loop.e + s * c_x
+    v_g = n / m
+    drive_g, drive_x = drain_drive(devices, s)
+    return v_g, (drive_g * v_g - drive_x) / loop.e, loads.g_x + s * loads.c_x, drive_g / (loop.e * m)
+
+
+# ccii_pos: vd4 = -i2/Y4, T6C passes its share to z, and XI2 takes part of
+# z's current from the load Rq || C1. The bench reads against 100 kHz, where
+# XI2 takes gds_I2 Rq of it, while above the C1 corner (about 15 MHz) it takes
+# none.
+def mirror_pole_pos(devices, bias, cascodes, loads, frequency):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    t6, t6c, i2 = (device(devices, name) for name in ("xt6", "xt6c", "xi2"))
-    cascode = cascode_response(t6, t6c, line_admittance(bias, devices, gates, "xt6c"), s)
+    t6c, i2 = device(devices, "xt6c"), device(devices, "xi2")
+    _, drain, pin, _ = y_drive(devices, loads, s)
+    v_d4 = -drain / mirror_admittance(devices, bias, cascodes, s)
+    line, sources = line_response(devices, bias, cascodes, {"d4": v_d4}, s)
+    passed = cascode_current(t6c, sources["xt6c"], line, s)
     load = loads.r_q / (1 + s * loads.r_q * loads.c_q)
     sink = i2["gds"] + s * (node_capacitance(i2, "d") + node_capacitance(t6c, "d"))
-    return pole(frequency, mirror_response(devices, s) * cascode / (1 + sink * load))
+    return pole(frequency, passed / (1 + sink * load) / pin)
 
 
-# ccii_neg: T6 feeds the diode T13 at n, Cn = T13's diode, T14's gate and the
-# drains of T6, T15 and T2R, and T14 copies n through its cascode to z. The
-# replica T2R takes its current from n straight from g, without the delay of
-# d4, so n carries
-#   i_n = (1 + R_x Y_I1) i_x Hd4 - i_r,   i_r = (Y_r F_r - s Cr) vg
-# with Y_I1 = gds_I1 + s Cd_I1 what XI1 draws from x through T2, F_r = vxr/vg
-# of T2R's follower, Y_r = gds_I1R + s(Cxr - cds_2r) what xr draws and passes
-# on to the drain, Cr T2R's couplings from g into its source and drain, and
-# vg = (G_x + b2)/gm2 vx, vx = R_x i_x.
-def mirror_pole_neg(devices, bias, gates, loads, frequency):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    names = ("xt2", "xt6", "xt13", "xt14", "xt14c", "xt15", "xt2r", "xi1", "xi1r")
-    t2, t6, t13, t14, t14c, t15, replica, sink, replica_sink = (device(devices, name) for name in names)
-    r_x = 1 / loads.g_x
-    v_g = (loads.g_x + sink["gds"] + core(devices).b2) / t2["gm"] * r_x
-    through = replica["gm"] + replica["gmb"] + replica["gds"]
-    c_xr = node_capacitance(replica, "s") + node_capacitance(replica_sink, "d")
-    c_sg = coupling(replica, "s", "g")
-    follow = (replica["gm"] + s * c_sg) / (through + replica_sink["gds"] + s * c_xr)
-    taken = (replica_sink["gds"] + s * (c_xr - replica["cds"])) * follow - s * (c_sg + coupling(replica, "d", "g"))
-    feed = (1 + r_x * (sink["gds"] + s * node_capacitance(sink, "d"))) * mirror_response(devices, s) - taken * v_g
+# A follower such as T2R over XI1R or T15 over XI3 moves its source by
+#   F = vs/vg = (gm + s Csg)/(gm + gmb + gds + gds_sink + s Cs)
+# with Cs its source and the sink's drain, and so draws
+#   ((gds_sink + s (Cs - Cds)) F - s (Csg + Cdg)) vg
+# from its drain. Of a current i that its sink draws more it passes
+# (gm + gmb + gds)/(gm + gmb + gds + gds_sink + s Cs) i on to the drain.
+class Follower(NamedTuple):
+    follow: complex
+    drawn: complex
+    passed: complex
 
-    g_n = t13["gm"] + t13["gds"] + t6["gds"] + t15["gds"]
+
+def follower(top, sink, s):
+    through = top["gm"] + top["gmb"] + top["gds"]
+    c_s = node_capacitance(top, "s") + node_capacitance(sink, "d")
+    c_sg = coupling(top, "s", "g")
+    source = through + sink["gds"] + s * c_s
+    follow = (top["gm"] + s * c_sg) / source
+    drawn = (sink["gds"] + s * (c_s - top["cds"])) * follow - s * (c_sg + coupling(top, "d", "g"))
+    return Follower(follow, drawn, through / source)
+
+
+# The sink line vbn is the diode XN0 with XP1's output conductance against
+# every sink's gate, some 10 pF, so it is held only below about 12 MHz. Above
+# that the sinks' gate-drain charges divide the swings of x and xr onto it,
+#   v_bn = s (Cgd_I1 vx + Cgd_I1R vxr)/(gm_N0 + gds_N0 + gds_P1 + s C_bn)
+# about 2 % of vx, and each sink then draws gm v_bn more from its drain.
+def sink_line(devices, bias, sinks, nodes, s):
+    diode, feed = device(bias, SINK_DIODE), device(bias, SINK_FEED)
+    capacitance = node_capacitance(diode, "gd") + node_capacitance(feed, "d")
+    capacitance += sum(node_capacitance(device(devices, name), "g") for name in sinks)
+    pushed = sum(coupling(device(devices, name), "g", "d") * nodes.get(drain, 0.0) for name, drain in sinks.items())
+    return s * pushed / (diode["gm"] + diode["gds"] + feed["gds"] + s * capacitance)
+
+
+# ccii_neg: T6 feeds the diode T13 at n, and T14 copies n through T14C to z,
+# which the bench holds. The line vbpc carries the sources under d4's copies
+# (d3, d5), under n's (d14) and, through T3P, the swing of g, which reaches d3
+# wholly where T3P leaves saturation. Each source is a sum over d4, n and g,
+# v_k = U_k4 vd4 + U_kn vn + U_kg vg, from the line's form with one node
+# driven at a time, and the copies' gate-drain charges carry these swings back
+# to d4 and n.
+#
+# T15's gate gz hangs on the diode T18 to z, and T15's gate-drain charge lifts
+# it with n: vgz = (s Cgd15 vn + i17)/Ygz, Ygz = gm18 + gds18 + gds17 +
+# s Cgz - s Cgs15 F15, where i17 is what XT21's share of the sink line sends
+# through T20 and T17. T18 passes gm18 vgz straight to z, and T15 draws its
+# follower current from n.
+#
+# With vx = 1 the nodes are
+#   d4:  Y4 vd4 = -i2 + P vn + s sum Cgd U_kg vg,  P = s (Cgd6 + sum Cgd U_kn)
+#   n:   Yn vn = -R vd4 + T,  R = gm6 - s (Cdg6 + Cgd14 U_14d4)
+# where Y4 = G4 + s (Cd4 - sum Cgd U_k4) over d4's copies, and
+# Yn = gn + s (Cn - Cgd14 U_14n) plus what T15 draws through gz. Cn is T13's
+# diode, T14's gate and the drains of T6, T15 and T2R, and gn has T15 only as
+# a cascode over XI3. T collects what T2R draws from n with g, what it and
+# T15 pass of the sink line's currents, and T14's charge with the swing of
+# d14 in g. Eliminating vn leaves
+#   vd4 = (-i2 + Q + P T/Yn)/(Y4 + P R/Yn),  vn = (T - R vd4)/Yn
+# with Q the d4 equation's terms in vg. i2 and the d4 equation carry what XI1
+# and XS1 draw on the sink line.
+def mirror_transfer_neg(devices, bias, wiring, loads, s):
+    names = ("xt6", "xt13", "xt14", "xt14c", "xt15", "xt17", "xt18", "xt20", "xt21", "xt2r", "xi1r", "xi3")
+    t6, t13, t14, t14c, t15, t17, t18, t20, t21, replica, replica_sink, i3 = (device(devices, name) for name in names)
+    cascodes = wiring.cascodes
+    v_g, drain, pin, into_x = y_drive(devices, loads, s)
+    replica_follower = follower(replica, replica_sink, s)
+    lift_follower = follower(t15, i3, s)
+
+    # the sink line and what its sinks draw
+    v_bn = sink_line(devices, bias, wiring.sinks, {"x": 1.0, "xr": replica_follower.follow * v_g}, s)
+    drawn = {name: device(devices, name)["gm"] * v_bn for name in wiring.sinks}
+    drain = drain + drawn.get("xi1", 0.0) * into_x + drawn.get("xs1", 0.0)
+    through_20 = t20["gm"] + t20["gds"] + t21["gds"]
+    c_20 = node_capacitance(t20, "gd") + node_capacitance(t17, "g") + node_capacitance(t21, "d")
+    i_17 = t17["gm"] * drawn.get("xt21", 0.0) / (through_20 + s * c_20)
+
+    # gz
+    c_gz = node_capacitance(t18, "gd") + node_capacitance(t17, "d") + node_capacitance(t15, "g")
+    y_gz = t18["gm"] + t18["gds"] + t17["gds"] + s * (c_gz - coupling(t15, "g", "s") * lift_follower.follow)
+    lift = s * coupling(t15, "g", "d") / y_gz
+    to_z = t18["gm"] + t18["gds"] + s * (coupling(t18, "s", "g") + coupling(t18, "s", "d"))
+
+    # each source per volt on d4, n and g
+    swing = {node: line_response(devices, bias, cascodes, {node: 1.0}, s)[1] for node in ("d4", "n", "g")}
+    under_d4 = {
+        name: coupling(device(devices, cascode.copy), "g", "d")
+        for name, cascode in cascodes.items()
+        if cascode.gate == "d4"
+    }
+
+    def back_to_d4(node):
+        return s * sum(charge * swing[node][name] for name, charge in under_d4.items())
+
+    c_gd14 = coupling(t14, "g", "d")
+    y_4 = core(devices).g4 + s * mirror_capacitance(devices) - back_to_d4("d4")
+    p = s * coupling(t6, "g", "d") + back_to_d4("n")
+    q = back_to_d4("g") * v_g
+    g_n = t13["gm"] + t13["gds"] + t6["gds"] + cascode_output(i3, t15)
     c_n = node_capacitance(t13, "gd") + node_capacitance(t14, "g")
-    c_n += sum(node_capacitance(drain, "d") for drain in (t6, t15, replica))
-    cascode = cascode_response(t14, t14c, line_admittance(bias, devices, gates, "xt14c"), s)
-    return pole(frequency, feed / (1 + s * c_n / g_n) * cascode)
+    c_n += sum(node_capacitance(other, "d") for other in (t6, t15, replica))
+    y_n = g_n + s * (c_n - c_gd14 * swing["n"]["xt14c"]) + lift_follower.drawn * lift
+    r = t6["gm"] - s * (coupling(t6, "d", "g") + c_gd14 * swing["d4"]["xt14c"])
+    t = (s * c_gd14 * swing["g"]["xt14c"] - replica_follower.drawn) * v_g
+    t = t - replica_follower.passed * drawn.get("xi1r", 0.0) - lift_follower.passed * drawn.get("xi3", 0.0)
+    t = t - lift_follower.drawn * i_17 / y_gz
+
+    v_d4 = (-drain + q + p * t / y_n) / (y_4 + p * r / y_n)
+    v_n = (t - r * v_d4) / y_n
+    line, sources = line_response(devices, bias, cascodes, {"d4": v_d4, "n": v_n, "g": v_g}, s)
+    i_z = cascode_current(t14c, sources["xt14c"], line, s) + to_z * (lift * v_n + i_17 / y_gz)
+    i_z = i_z - drawn.get("xi4", 0.0) - drawn.get("xt19", 0.0)
+    return i_z / pin
+
+
+def mirror_pole_neg(devices, bias, wiring, loads, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return pole(frequency, mirror_transfer_neg(devices, bias, wiring, loads, s))
 
 
 # ccii_buffer: the bench reads d4 against a current into x with y held. From
@@ -473,14 +679,15 @@ def mirror_pole_neg(devices, bias, gates, loads, frequency):
 # from the g equation at vy = 0,
 #   vg/vx = (s Cgx - k Px/e)/(g1 + s Cg - k Pg/e)
 #   i_x = gds_I1 vx + s Cx vx - (gm2 vg - b2 vx)/e - s Cxg vg
-#   vd4/i_x = -(Pg vg - Px vx)/(e i_x (G4 + s Cd4))
+#   vd4/i_x = -(Pg vg - Px vx)/(e i_x Y4)
 # T2's drain takes its share of the channel charge (cds2, cdg2), which keeps
 # this reading well above what Cgs alone would give.
-def mirror_pole_buffer(devices, loads, frequency):
+def mirror_pole_buffer(devices, bias, cascodes, loads, frequency):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     loop = core(devices)
     t2, i1 = device(devices, "xt2"), device(devices, "xi1")
-    k = loop_gain(devices, s)
+    mirror = mirror_admittance(devices, bias, cascodes, s)
+    k = loop_gain(devices, mirror, s)
     drive_g, drive_x = drain_drive(devices, s)
     gate = (s * coupling(t2, "g", "s") - k * drive_x / loop.e) / (
         loop.g1 + s * gate_capacitance(devices, loads) - k * drive_g / loop.e
@@ -489,24 +696,23 @@ def mirror_pole_buffer(devices, loads, frequency):
     c_x = node_capacitance(t2, "s") + node_capacitance(i1, "d")
     current = i1["gds"] + s * c_x - channel - s * coupling(t2, "s", "g") * gate
     drain = (drive_g * gate - drive_x) / loop.e
-    return pole(frequency, -drain / current / (loop.g4 + s * mirror_capacitance(devices)))
+    return pole(frequency, -drain / current / mirror)
 
 
-def design_figures(conveyor, devices, bias, gates, loads, frequency):
+def design_figures(conveyor, devices, bias, wiring, loads, frequency):
     epsilon = tracking(devices, loads)
     r_x = x_resistance(devices)
     r_y = y_resistance(devices, loads)
-    x_pole = pole(frequency, x_response(devices, loads, frequency))
+    x_pole = pole(frequency, x_response(devices, bias, wiring.cascodes, loads, frequency))
     if conveyor == "pos":
-        return Figures(
-            epsilon, r_x, r_y, z_resistance_pos(devices), x_pole, mirror_pole_pos(devices, bias, gates, loads, frequency)
-        )
+        mirror_pole = mirror_pole_pos(devices, bias, wiring.cascodes, loads, frequency)
+        return Figures(epsilon, r_x, r_y, z_resistance_pos(devices), x_pole, mirror_pole)
     if conveyor == "neg":
-        return Figures(
-            epsilon, r_x, r_y, z_resistance_neg(devices), x_pole, mirror_pole_neg(devices, bias, gates, loads, frequency)
-        )
+        mirror_pole = mirror_pole_neg(devices, bias, wiring, loads, frequency)
+        return Figures(epsilon, r_x, r_y, z_resistance_neg(devices), x_pole, mirror_pole)
     if conveyor == "buffer":
-        return Figures(epsilon, r_x, r_y, None, x_pole, mirror_pole_buffer(devices, loads, frequency))
+        mirror_pole = mirror_pole_buffer(devices, bias, wiring.cascodes, loads, frequency)
+        return Figures(epsilon, r_x, r_y, None, x_pole, mirror_pole)
     raise BudgetError(f"no design equations for {conveyor}")
 
 

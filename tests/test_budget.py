@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import budget  # noqa: E402
 import budget_model  # noqa: E402
-from budget_model import BudgetError, Loads, Transistor  # noqa: E402
+from budget_model import BudgetError, Cascode, Loads, Transistor, Wiring  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 SWEEP = np.logspace(5, 10, 201)
@@ -59,14 +59,24 @@ def negative(**changes):
         "xi4": {"gds": 2e-5},
         "xt2r": {"gm": 1e-3},
         "xi1r": {},
+        "xt20": {"gm": 1e-4},
+        "xt21": {},
     }
     extra.update(changes)
     return conveyor(**extra)
 
 
 BIAS = {name: transistor(gm=1e-4) for name in ("xp2", "xp3", "xm2")}
-GATES = ["xt5c", "xt6c"]
-NEG_GATES = ["xt5c", "xt14c"]
+BIAS["xn0"] = transistor(gm=1e-3)
+BIAS["xp1"] = transistor()
+WIRING = Wiring(
+    {"xt5c": Cascode("xt5", "d4", "d7"), "xt6c": Cascode("xt6", "d4", "z")},
+    {"xi1": "x", "xi2": "z", "xs1": "d4"},
+)
+NEG_WIRING = Wiring(
+    {"xt5c": Cascode("xt5", "d4", "d7"), "xt14c": Cascode("xt14", "n", "z")},
+    {"xi1": "x", "xi1r": "xr", "xi3": "zr", "xi4": "z", "xt21": "d20", "xt19": "z", "xs1": "d4"},
+)
 LOADS = Loads(g_x=1e-3, c_x=0.0, r_q=1e3)
 
 
@@ -132,7 +142,7 @@ def test_z_resistance_neg_by_hand():
 def test_x_pole_of_the_gate_node_by_hand():
     # 1 pF on g alone: the loop takes k gm2 G_x/(G_x + b2) = 45 uS of g1
     devices = conveyor(xt2={"gm": 1e-3, "cgg": 1e-12})
-    response = budget_model.x_response(devices, LOADS, SWEEP)
+    response = budget_model.x_response(devices, BIAS, WIRING.cascodes, LOADS, SWEEP)
     expected = (1e-4 - 0.09 * 1e-3 * 0.5) / (2 * math.pi * 1e-12)
     assert budget_model.pole(SWEEP, response) == pytest.approx(expected, rel=1e-3)
 
@@ -144,60 +154,183 @@ def test_x_response_at_low_frequency_is_the_tracking_gain():
         xt4={"gm": 1e-3, "cgg": 1e-12},
     )
     loads = Loads(g_x=1e-3, c_x=2e-14)
-    response = budget_model.x_response(devices, loads, [1.0])
+    response = budget_model.x_response(devices, BIAS, WIRING.cascodes, loads, [1.0])
     assert 1 - abs(response[0]) == pytest.approx(budget_model.tracking(devices, loads), rel=1e-6)
 
 
 def test_mirror_pole_pos_by_hand():
     devices = conveyor(xt4={"gm": 1e-3, "cgg": 1e-12})
-    pole = budget_model.mirror_pole_pos(devices, BIAS, GATES, LOADS, SWEEP)
+    pole = budget_model.mirror_pole_pos(devices, BIAS, WIRING.cascodes, LOADS, SWEEP)
     assert pole == pytest.approx(MIRROR_HZ, rel=1e-3)
 
 
 def test_mirror_pole_buffer_by_hand():
     devices = conveyor(xt4={"gm": 1e-3, "cgg": 1e-12})
-    pole = budget_model.mirror_pole_buffer(devices, LOADS, SWEEP)
+    pole = budget_model.mirror_pole_buffer(devices, BIAS, WIRING.cascodes, LOADS, SWEEP)
     assert pole == pytest.approx(MIRROR_HZ, rel=1e-3)
 
 
 def test_mirror_pole_neg_with_the_replica_by_hand():
     devices = negative(xt4={"gm": 1e-3, "cgg": 1e-12})
-    assert budget_model.mirror_pole_neg(devices, BIAS, NEG_GATES, LOADS, SWEEP) == pytest.approx(MIRROR_HZ, rel=1e-3)
+    assert budget_model.mirror_pole_neg(devices, BIAS, NEG_WIRING, LOADS, SWEEP) == pytest.approx(MIRROR_HZ, rel=1e-3)
 
     # XI1R at 1/9 mS makes the replica take 0.1 mS of vg = 2 kOhm i_x, so
     # i_n = i_x (Hd4 - 0.2) and the -3 dB point moves to sqrt(0.32/0.28) times Hd4's
     devices = negative(xt4={"gm": 1e-3, "cgg": 1e-12}, xi1r={"gds": 1 / 9e3})
-    pole = budget_model.mirror_pole_neg(devices, BIAS, NEG_GATES, LOADS, SWEEP)
+    pole = budget_model.mirror_pole_neg(devices, BIAS, NEG_WIRING, LOADS, SWEEP)
     assert pole == pytest.approx(math.sqrt(0.32 / 0.28) * MIRROR_HZ, rel=1e-3)
 
 
-def test_cascode_on_its_gate_line_by_hand():
-    # gm/(gm + s(Cgs + Cs) + s^2 Cgs Cs/G) with Cgs = Cs = 0.1 pF, G = 0.1 mS
-    s = 2j * np.pi * SWEEP
-    copy = transistor()
-    cascode = transistor(gm=1e-3, csg=1e-13, css=2e-13)
-    on_line = budget_model.cascode_response(copy, cascode, (1e-4, 0.0), s)
-    assert budget_model.pole(SWEEP, on_line) == pytest.approx(725.97e6, rel=1e-3)
-    held = budget_model.cascode_response(copy, cascode, (1e6, 0.0), s)
-    assert budget_model.pole(SWEEP, held) == pytest.approx(1e-3 / (2 * math.pi * 2e-13), rel=1e-3)
+# the cascode line: one cascode whose source pulls the line through
+# Cgs = 0.1 pF, G = 0.1 mS. Its source node has Y = gm + s Csg, so the line's
+# pull-back cancels its own capacitance, the line reads s C i/(Y G) and the
+# cascode passes gm i/Y.
+def test_cascode_line_by_hand():
+    s = 2j * np.pi * np.array([1e7, 1e9])
+    devices = {"xt6": transistor(gm=1e-3), "xt6c": transistor(gm=1e-3, cgg=1e-13, cgs=1e-13, csg=1e-13, css=1e-13)}
+    cascodes = {"xt6c": Cascode("xt6", "d4", "z")}
+    bias = {"xp2": transistor(gm=2e-4), "xp3": transistor(gm=2e-4), "xm2": transistor()}
+    line, sources = budget_model.line_response(devices, bias, cascodes, {"d4": 1.0}, s)
+    admittance = 1e-3 + s * 1e-13
+    assert line == pytest.approx(-s * 1e-13 * 1e-3 / (admittance * 1e-4), rel=1e-9)
+    assert sources["xt6c"] == pytest.approx(-1e-3 / admittance * (1 + s * 1e-13 / 1e-4), rel=1e-9)
+    passed = budget_model.cascode_current(devices["xt6c"], sources["xt6c"], line, s)
+    assert passed == pytest.approx(-1e-6 / admittance, rel=1e-9)
+
+
+# A cascode out of saturation (gds = gm) passes half of its drain's swing to
+# its source, and its gate-drain overlap of 0.1 pF lifts the line by
+# s C/(G + s C), which the source then follows by gm/Y.
+def test_cascode_with_a_moving_drain_by_hand():
+    s = 2j * np.pi * np.array([1e7, 1e9])
+    devices = {"xt3": transistor(gm=1e-3), "xt3p": transistor(gm=1e-3, gds=1e-3, cgdol=1e-13)}
+    cascodes = {"xt3p": Cascode("xt3", "d4", "g")}
+    bias = {"xp2": transistor(gm=2e-4), "xp3": transistor(gm=2e-4), "xm2": transistor()}
+    line, sources = budget_model.line_response(devices, bias, cascodes, {"g": 1.0}, s)
+    assert line == pytest.approx(s * 1e-13 / (1e-4 + s * 1e-13), rel=1e-9)
+    assert sources["xt3p"] == pytest.approx(0.5 * (1 + line), rel=1e-9)
+
+
+# T6's gate-drain overlap of 0.1 pF with its drain on T6C: at low frequency
+# d6 swings -gm6/(gm6c + gds6c + gds6) = -1/1.02 of d4, so the overlap counts
+# once more than in Cd4
+def test_mirror_miller_by_hand():
+    s = 2j * np.pi * np.array([1e5, 1e9])
+    devices = conveyor(xt6={"gm": 1e-3, "gds": 1e-5, "cgdol": 1e-13})
+    assert budget_model.mirror_capacitance(devices) == pytest.approx(1e-13)
+    admittance = budget_model.mirror_admittance(devices, BIAS, WIRING.cascodes, s)
+    swing = -(1e-3 - s * 1e-13) / (1.02e-3 + s * 1e-13)
+    assert admittance == pytest.approx(1e-3 + s * 1e-13 * (1 - swing), rel=1e-9)
+    assert admittance[0].imag / s[0].imag == pytest.approx(1e-13 * (1 + 1 / 1.02), rel=1e-6)
+
+
+# bulk on source
+def test_bulk_on_source_by_hand():
+    op = transistor(
+        gm=1e-3, gmb=2e-4, cgs=2.0, cgb=0.5, csg=1.5, cbg=0.4, css=2.5, cbb=1.0, csb=0.3, cbs=0.2,
+        cdd=1.0, cds=0.4, cdb=0.2, cgsol=0.2, cgdol=0.1, cjs=0.4, cjd=0.3,
+    )
+    folded = budget_model.bulk_on_source(op)
+    assert folded["gmb"] == 0.0
+    assert folded["gm"] == op["gm"]
+    # gate to source and bulk: cgs + cgb and the overlap
+    assert budget_model.coupling(folded, "g", "s") == pytest.approx(2.7)
+    assert budget_model.coupling(folded, "s", "g") == pytest.approx(2.1)
+    # css + cbb - csb - cbs, the overlap and the drain junction, not the source's
+    assert budget_model.node_capacitance(folded, "s") == pytest.approx(3.5)
+    # the drain junction now couples drain and source
+    assert budget_model.coupling(folded, "d", "s") == pytest.approx(0.9)
+    assert budget_model.node_capacitance(folded, "d") == pytest.approx(1.4)
+    assert all(folded[f"c{row}b"] == 0.0 and folded[f"cb{row}"] == 0.0 for row in "dgsb")
+
+
+# the sink line and followers
+def test_sink_line_by_hand():
+    s = 2j * np.pi * np.array([1e6, 1e9])
+    devices = {"xi1": transistor(cgdol=1e-13), "xi1r": transistor(cgdol=2e-13), "xi4": transistor(cgg=5e-13)}
+    bias = {"xn0": transistor(gm=1e-3), "xp1": transistor(gds=1e-5)}
+    sinks = {"xi1": "x", "xi1r": "xr", "xi4": "z"}
+    v_bn = budget_model.sink_line(devices, bias, sinks, {"x": 1.0, "xr": 0.5}, s)
+    assert v_bn == pytest.approx(s * 2e-13 / (1.01e-3 + s * 8e-13), rel=1e-9)
+
+
+def test_follower_by_hand():
+    top = transistor(gm=1e-3, gmb=1e-4, csg=1e-13, css=2e-13, cds=5e-14)
+    sink = transistor(gds=1e-4, cdd=1e-13)
+    held = budget_model.follower(top, sink, 0.0)
+    assert held.follow == pytest.approx(1 / 1.2)
+    assert held.drawn == pytest.approx(1e-4 / 1.2)
+    assert held.passed == pytest.approx(1.1 / 1.2)
+    s = 2j * np.pi * 1e9
+    moving = budget_model.follower(top, sink, s)
+    follow = (1e-3 + s * 1e-13) / (1.2e-3 + s * 3e-13)
+    assert moving.follow == pytest.approx(follow, rel=1e-9)
+    assert moving.drawn == pytest.approx((1e-4 + s * 2.5e-13) * follow - s * 1e-13, rel=1e-9)
+
+
+# ccii_neg with XI1's drain overlap C = 0.1 pF alone on the sink line
+# (G = 1 mS): x carries C, so i2 = G_x + s C and n follows it by 1/1.01, while
+# vbn = s C/(G + s C) and XI4 (0.1 mS) draws 0.1 mS vbn straight from z:
+#   i_z/i_x = -(1 + s t)/1.01 - 0.1 s t/(1 + s t),  t = C/1 mS
+def test_neg_sink_line_reaches_z_by_hand():
+    s = 2j * np.pi * np.array([1e6, 1.59e9, 5e9])
+    devices = negative(xi1={"cgdol": 1e-13}, xi4={"gm": 1e-4, "gds": 2e-5})
+    transfer = budget_model.mirror_transfer_neg(devices, BIAS, NEG_WIRING, LOADS, s)
+    tau = s * 1e-10
+    assert transfer == pytest.approx(-(1 + tau) / 1.01 - 0.1 * tau / (1 + tau), rel=1e-9)
+
+
+# The same sink line with each path of the sinks' currents to z: XI1 through
+# T2, d4 and T6 (n takes it by 1/1.01), XI1R through T2R, XI3 through T15
+# (which passes 1/1.02 of it over XI3's 20 uS), XT21 through T20, T17, gz and
+# T18, and XT19 straight from z. The pairs cancel while d4 and gz hold no charge.
+@pytest.mark.parametrize(
+    "changes, share",
+    [
+        ({"xi1": {"gm": 1e-4}}, -0.1 / 1.01),
+        ({"xi1": {"gm": 1e-4}, "xi1r": {"gm": 1e-4}}, 0.0),
+        ({"xi3": {"gm": 1e-4, "gds": 2e-5}, "xt15": {"gm": 1e-3}}, 0.1 / 1.02 / 1.01),
+        ({"xt21": {"gm": 1e-4}, "xt17": {"gm": 1e-4}}, 0.1),
+        ({"xt21": {"gm": 1e-4}, "xt17": {"gm": 1e-4}, "xt19": {"gm": 1e-4, "gds": 1e-5}}, 0.0),
+    ],
+)
+def test_neg_sink_paths_by_hand(changes, share):
+    s = 2j * np.pi * np.array([1e6, 1.59e9, 5e9])
+    xi1 = {"cgdol": 1e-13, **changes.pop("xi1", {})}
+    devices = negative(xi1=xi1, **changes)
+    transfer = budget_model.mirror_transfer_neg(devices, BIAS, NEG_WIRING, LOADS, s)
+    tau = s * 1e-10
+    assert transfer == pytest.approx(-(1 + tau) / 1.01 + share * tau / (1 + tau), rel=1e-9)
+
+
+# ccii_neg with T15's gate-drain overlap C = 0.1 pF: gz sits on T18's diode
+# (0.1 mS), so it follows n by s C/(0.1 mS + s C), T15's overlap returns that
+# share to n, and T18 passes 0.1 mS vgz to z beside T14's -1 mS vn
+def test_neg_gz_lift_by_hand():
+    s = 2j * np.pi * np.array([1e6, 1.59e8, 1e9])
+    devices = negative(xt15={"cgdol": 1e-13})
+    transfer = budget_model.mirror_transfer_neg(devices, BIAS, NEG_WIRING, LOADS, s)
+    lift = s * 1e-13 / (1e-4 + s * 1e-13)
+    v_n = 1e-3 / (1.01e-3 + s * 1e-13 * (1 - lift))
+    assert transfer == pytest.approx(v_n * (-1e-3 + 1e-4 * lift) / 1e-3, rel=1e-9)
 
 
 def test_design_figures_need_every_device():
     def poles(**changes):
         return conveyor(xt2={"gm": 1e-3, "cgg": 1e-12}, xt4={"gm": 1e-3, "cgg": 1e-12}, **changes)
 
-    figures = budget_model.design_figures("pos", poles(), BIAS, GATES, LOADS, SWEEP)
+    figures = budget_model.design_figures("pos", poles(), BIAS, WIRING, LOADS, SWEEP)
     assert figures.r_x == pytest.approx(100.0, rel=1e-9)
     devices = poles()
     del devices["xt3"]
     with pytest.raises(BudgetError):
-        budget_model.design_figures("pos", devices, BIAS, GATES, LOADS, SWEEP)
+        budget_model.design_figures("pos", devices, BIAS, WIRING, LOADS, SWEEP)
     with pytest.raises(BudgetError):
-        budget_model.design_figures("pos", poles(), {"xp2": BIAS["xp2"]}, GATES, LOADS, SWEEP)
+        budget_model.design_figures("pos", poles(), {"xp2": BIAS["xp2"]}, WIRING, LOADS, SWEEP)
     with pytest.raises(BudgetError):
-        budget_model.design_figures("neg", poles(), BIAS, NEG_GATES, LOADS, SWEEP)
+        budget_model.design_figures("neg", poles(), BIAS, NEG_WIRING, LOADS, SWEEP)
     with pytest.raises(BudgetError):
-        budget_model.design_figures("other", poles(), BIAS, GATES, LOADS, SWEEP)
+        budget_model.design_figures("other", poles(), BIAS, WIRING, LOADS, SWEEP)
 
 
 # netlist and operating point
@@ -211,12 +344,21 @@ def case_devices():
 def test_transistors_from_netlist():
     subcircuits = budget_model.read_subcircuits((CASES / "budget_conveyor.spice").read_text())
     devices = budget_model.transistors(subcircuits, "core_cell")
-    assert list(devices) == ["xt2", "xt1", "xt4", "xt5c"]
-    assert devices["xt5c"] == Transistor("sg13_lv_pmos", ["d7", "vbpc", "d5", "vdd"])
+    assert list(devices) == ["xt2", "xt1", "xt4", "xt5", "xt5c", "xi1"]
+    assert devices["xt5c"] == Transistor("sg13_lv_pmos", ["d7", "vbpc", "d5", "d5"])
     assert list(budget_model.instances(subcircuits, "core_cell", {"cap_cmim"})) == ["xcc"]
     for cell in ("broken_cell", "passive_cell", "missing_cell"):
         with pytest.raises(BudgetError):
             budget_model.transistors(subcircuits, cell)
+
+
+def test_wiring_from_netlist():
+    subcircuits = budget_model.read_subcircuits((CASES / "budget_conveyor.spice").read_text())
+    wiring = budget_model.wiring(budget_model.transistors(subcircuits, "core_cell"))
+    assert wiring == Wiring({"xt5c": Cascode("xt5", "d4", "d7")}, {"xi1": "x"})
+    for cell in ("orphan_cell", "unsunk_cell"):
+        with pytest.raises(BudgetError):
+            budget_model.wiring(budget_model.transistors(subcircuits, cell))
 
 
 def test_operating_point_from_log():
@@ -225,6 +367,13 @@ def test_operating_point_from_log():
     assert op["xt1"]["gm"] == pytest.approx(1e-4)
     assert op["xt1"]["gds"] == pytest.approx(4e-6)
     assert op["xt4"]["cdg"] == pytest.approx(9.3e-14)
+
+    # XT4's bulk is on its source, XT1's is not
+    assert op["xt1"]["gmb"] == pytest.approx(1.1e-5)
+    assert op["xt4"]["gmb"] == 0.0
+    assert op["xt4"]["cjd"] == 0.0
+    assert op["xt4"]["cdd"] == pytest.approx(5.4e-14)
+    assert budget_model.node_capacitance(op["xt4"], "d") == pytest.approx(5.4e-14)
     assert "@n.xpos_y.xc.xt4.nsg13_lv_pmos[cjd]" in budget_model.operating_point_reads("xpos_y.xc", case_devices())
 
 
