@@ -37,7 +37,7 @@ crossings: build/crossings.toml
 	@status=0; for point in "fast_hot --at vdd=1.08" "slow_cold --at vdd=1.32" "slow_cold --at temp=125" "fast_hot --at temp=-40" slow_bcs fast_wcs; do \
 		for bench in startup stability headroom thd function fc; do \
 			echo "$$point: $$bench"; \
-			signoff sim build/crossings.toml $$bench --corner $$point > build/crossing.log 2>&1 || status=1; \
+			signoff sim build/crossings.toml $$bench --corner $$point --samples 0 > build/crossing.log 2>&1 || status=1; \
 			grep -E '^row |rror' build/crossing.log; \
 		done; \
 	done; exit $$status
@@ -69,7 +69,7 @@ stability-runs: | build
 	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/*/command.log >> build/stability_runs.log 2>&1 || status=1; \
 	cat build/stability_runs.log; exit $$status
 
-.PHONY: noise-contributions bank-hot breakdown
+.PHONY: noise-contributions bank-hot breakdown step
 
 # each device's share of the output noise at the three corners, printed and not judged
 noise-contributions: | build
@@ -82,6 +82,11 @@ bank-hot: | build
 	@signoff sim $(MAIN) bank_hot --corner fast_hot --at vdd=1.08,1.32 -j 2 --out build/bank_hot > build/bank_hot.log 2>&1; \
 	status=$$?; for log in build/bank_hot/spec/bank_hot/*/command.log; do echo "$$log"; cat "$$log"; done; \
 	grep -E 'rror|failed' build/bank_hot.log; exit $$status
+
+# settling after full-scale input steps with 1 ns edges at the three corners, printed and not judged
+step: | build
+	@signoff sim $(MAIN) step --corner tt,slow_cold,fast_hot -j 3 --out build/step > build/step.log 2>&1; \
+	status=$$?; grep -h 'settle' build/step/spec/step/*/command.log; grep -E 'rror|failed' build/step.log; exit $$status
 
 # the model's share of each conveyor parameter in fc's supply spread, and in its mismatch spread at tt
 breakdown: | build

@@ -4,7 +4,7 @@
 
 * input pair in weak inversion, y side at one eighth of the x side
 XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 80 uA at 0.63 uA/um, weak inversion for gm into 2 pF
-XT1 g g y vss sg13_lv_nmos w=20u l=1u ng=5 $ a fifth wider than an eighth of XT2, see below
+XT1 g g y vss sg13_lv_nmos w=20u l=1u ng=5 $ a quarter wider than an eighth of XT2, see below
 
 * pmos mirror
 XT4 d4 d4 vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ 0.5 uA/um keeps VSG near 0.49 V at slow and -40 C

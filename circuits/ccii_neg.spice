@@ -9,7 +9,7 @@ XT1 g g y vss sg13_lv_nmos w=16u l=1u ng=4 $ one eighth of XT2, so its VGS equal
 * pmos mirror
 XT4 d4 d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ 0.5 uA/um keeps VSG near 0.49 V at slow and -40 C
 XT3 d3 d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds T1
-XT3P g vbpc d3 vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT3's drain at XT4's above about 1.2 V, see below
+XT3P g vbpc d3 vdd sg13_lv_pmos w=20u l=0.26u ng=2 $ twice T4's density, holds XT3's drain near XT4's above about 1.2 V, see below
 XT5 d5 d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds the y return
 XT5C d7 vbpc d5 d5 sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT5's drain at XT4's, body on its source
 XT6 n d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ full copy of XT4 into n, which sits at XT4's drain voltage
@@ -30,7 +30,7 @@ XT15 n gz zr vss sg13_lv_nmos w=256u l=1u ng=64 $ 80 uA at 0.31 uA/um, deep in w
 XI3 zr vbn vss vss sg13_lv_nmos w=128u l=2u ng=16 $ matched to XI4
 XT13 n n vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ XT4's density, so n matches XT4's drain
 
-* z output, 80 uA, above the 40 uA peak of ix
+* z output, 80 uA; T13 keeps 27 uA or more at 10 MHz and 200 mVpp
 XT14 d14 n vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ copy of XT13
 XT14C z vbpc d14 d14 sg13_lv_pmos w=160u l=0.26u ng=16 $ raises r_z, holds XT14's drain at XT13's, body on its source
 XI4 z vbn vss vss sg13_lv_nmos w=128u l=2u ng=16 $ the one sink under z
@@ -47,8 +47,10 @@ XT19 z vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 $ returns XT17's current
 * saturation together at the trough at 125 C.
 
 * XT3P cannot stay saturated at 1.08 V, because the gate node then rises above
-* the drain of XT4, and the headroom row counts it as missed. It is kept, since
-* without it THD at fast_hot falls by 5 dB.
+* the drain of XT4, and the headroom row counts it as missed. It is kept because
+* without it THD at fast_hot falls from -46 dB to -40 dB. Where it leaves
+* saturation during the swing it adds distortion, less for a narrow device, so
+* it runs at twice the density of XT4.
 
 * start-up
 XS1 d4 vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 $ about 1 uA, starts the mirror within 5 us

@@ -46,15 +46,22 @@ Conveyor
   T13 on n then carries I3 - ix, which T14 with its cascode T14C sources into
   z against the plain sink I4. The x sink conductance and the z sink
   conductance both cancel at z, and only one uncascoded NMOS sits under z.
-  I3 and I4 are half the x side, above the 40 uA peak of ix, which halves their
+  I3 and I4 are half the x side. At 10 MHz and 200 mVpp T13 keeps 27 uA or
+  more, so ix never turns the z branch off. The lower current halves their
   noise.
-* T18 runs at 2.7 times the density of T15, so that zr stays at the level of z
-  although T15 has the larger drain voltage. I3 and I4 then leave saturation
-  together at the trough at 125 C, which keeps THD at fast_hot under -45 dB.
+* T15 runs at 0.31 uA/um, deep in weak inversion, for the headroom of its
+  drain at 1.08 V. T18 runs at 2.7 times the density of T15, so that zr stays
+  at the level of z although T15 has the larger drain voltage. I3 and I4 then
+  leave saturation together at the trough at 125 C, which keeps THD at
+  fast_hot under -45 dB.
 * T3 of ccii_neg has a cascode T3P from vbpc, so its drain sits at the drain
-  voltage of T4 wherever the headroom allows. In ccii_pos and the buffer the
-  same error appears with opposite signs at the output and cancels, so they
-  keep the plain T3.
+  voltage of T4 above a supply of about 1.2 V. Below that the gate node lies
+  above the drain of T4 and T3P enters triode, so the headroom row reads it
+  as missed at slow, 1.08 V, -40 C. Without it THD at fast_hot falls from
+  -46 dB to -40 dB. In ccii_pos and the buffer the same error appears with
+  opposite signs at the output and cancels, so they keep the plain T3.
+* The buffer's T1 is a quarter wider than an eighth of T2. Its x then sits
+  about 8 mV below y, which centres the output offset of the filter at tt.
 * Each conveyor has a start-up sink of about 1 uA on the drain of T4. It turns
   the PMOS mirror on from the zero-current state. It adds the same small
   current to every mirror output, so the y currents still cancel and z sees
@@ -67,40 +74,43 @@ Tracking error and DC gain
 
 With this NMOS each conveyor tracks with an error of about 5 %, set by the
 output conductances of T2 and T3 against gm2. The DC gain is
-(1 - e3)(1 + 1.41 e2 - R2 g_x2)/(1 - e1), so the buffer's error cancels that of
+(1 - e3)(1 + 1.46 e2 - R2 g_x2)/(1 - e1), so the buffer's error cancels that of
 ccii_pos, and the x sink of ccii_neg (cancelled by the replica) sets the
 remainder. The y-input and sink conductances left on z2 set the rest. In the
 sign-off run of the schematic the gain at 1 MHz lies between -0.28 dB and
 +0.19 dB over the corners.
 
 The tracking error also falls as the supply rises, because the drain voltage
-of T2 follows the supply. fc therefore rises about 7 % from 1.08 V to 1.32 V,
-and the slow corner's window for the chosen code is narrower than one trim
-step. The trim search aims at 10.2 MHz, and the bank was placed so that every
-corner has a code inside its window.
+of T2 follows the supply. fc therefore rises 5 % to 7 % from 1.08 V to 1.32 V
+at a fixed code, and the spread over the supply and temperature ranges is
+7 % to 8 %, which leaves little room beside a trim step of 4.4 %. The trim
+search aims at 10.15 MHz, and the bank is placed so that the spread of every
+corner lies inside 9.4 MHz to 10.6 MHz.
 
 Trim
 ----
 
-The bank keeps the binary code. The fixed MIM is 9.74 pF and the bits are
-0.383, 0.782, 1.596 and 3.200 pF (1.5 fF/um^2), weights of 1 : 2.04 : 4.17 :
+The bank keeps the binary code. The fixed MIM is 9.24 pF and the bits are
+0.374, 0.764, 1.558 and 3.125 pF (1.5 fF/um^2), weights of 1 : 2.04 : 4.17 :
 8.35. They were set from transistor-level fc(k) at the three process corners,
 because the conveyors' poles make the first steps smaller than the mean step.
-No phase-lead resistor is fitted. The code at 27 C and 1.2 V is 0 at slow, 5
-at typical and 11 at fast.
+No phase-lead resistor is fitted. The code at 27 C and 1.2 V is 1 at slow, 6
+at typical and 12 at fast.
 
 Bias
 ----
 
 vbpc comes from a stack of two PMOS diodes at the density of T4 and of the
 cascodes, so the cascoded mirror outputs sit at the drain voltage of T4. The
-stack is sunk by a weak-inversion NMOS on a line of its own (XP4, XN2). At
-1.08 V and -40 C the two diode drops leave vbpc under 0.1 V and this sink
-enters triode. The stack current then falls and the cascoded drains rise by
-under 40 mV, which was preferred to a lower-density replica: one at a quarter
-of the cascodes' density kept the sink saturated but moved fc by up to 15 %
-between -40 C and 125 C at the fast corner. The NMOS cascode line vbnc of the
-plan is not needed and is removed from every port list.
+stack is sunk by a weak-inversion NMOS on a line of its own (XP4, XN2). Every
+PMOS cascode and the lower diode of the stack (XP3) sit in wells of their own tied
+to their sources. Without body effect their gate drop is lower, vbpc lies
+near 0.15 V at 1.08 V and -40 C, and the sink keeps 22 mV of headroom. A
+lower-density replica was tried first: at a quarter of the cascodes' density
+it kept the sink saturated but moved fc by up to 15 % between -40 C and
+125 C at the fast corner, because the cascoded drains no longer matched the
+drain of T4. The NMOS cascode line vbnc of the plan is not needed and is
+removed from every port list.
 
 Signal levels and ports
 -----------------------

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The findings of the review of the architecture, of its second review, and of
-the two reviews of the changed architecture are kept here with their fix
-and the test or run that covers them. Figures are from the sign-off run of the
-schematic that last changed this table. "Open" means that the covering row
-runs in CI and is listed in signoff/pending with its figure.
+The findings of the review of the architecture, of its second review, of the
+reviews of the changed architecture and of the review of the corner runs are
+kept here with their fix and the test or run that covers them. Figures are
+from the sign-off run of the schematic that last changed this table, or from
+the make target named beside them. "Open" means that the covering row runs in
+CI and is listed in signoff/pending with its figure.
 
 Review of the architecture
 --------------------------
@@ -25,27 +26,27 @@ Review of the architecture
    * - Offset budget left out the y currents (tt, 30 seeds)
      - serious
      - y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded, start-up current moved off the gate node, T3 of ccii_neg cascoded, wider input pair (failure log).
-     - offset row, 30 seeds at tt; met (24.0 mV). The mismatch-free mean and the DC check of I_T8 - I_T1 are not built.
+     - offset row, 30 seeds at tt; met (18.4 mV). The offset bench prints the mismatch-free offset (-0.1 mV), each conveyor's share and each y current I_T8 - I_T1 (means of -0.15, +1.50 and -0.17 uA, sigmas of 0.3 to 0.6 uA over the seeds).
    * - Noise budget left out the y currents (every corner)
      - serious
      - y side at one eighth; R halved with C and the currents doubled; the copy of the z sink in ccii_neg at half the x current.
-     - noise row at three corners; met (183 to 219 uVrms). The contributions summed by device are in the failure log; a bench that prints them is not built.
+     - noise row at three corners; met (180 to 216 uVrms). `make noise-contributions` sums ngspice's contributions by block and device (ccii_neg 165 uVrms of 194 uVrms at tt).
    * - Trim window closed by the conveyors' excess phase
      - serious
      - Bit weights fitted to transistor-level fc(k) at three corners (1 : 2.04 : 4.17 : 8.35); the first steps are smaller than the mean step, which opens the window. No phase-lead resistor.
-     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.67 to 1.71, step at most 4.36 %). The model prints its own 16-code sweep, within 1.4 % of the transistors at tt.
+     - fc bench prints all 16 fc(k) at every corner; trim_span and trim_step rows, met (span 1.678 to 1.712, step at most 4.40 %). The model prints its own 16-code sweep.
    * - Common mode of 0.35 V leaves no headroom at slow, 1.08 V, -40 C
      - serious
      - Common mode 0.32 V, T4 in weak inversion, sinks in weak inversion, and no stacked NMOS under z: ccii_neg sources its z current through a PMOS node one diode drop below vdd (failure log).
-     - headroom row at slow_cold, 200 mVpp at 1 MHz and 10 MHz; met (+0.8 mV, in T15). The sink of the vbpc stack and the drop-out cascode T3P are not counted, for the reasons given in the bench. make crossings ran it at fast, 1.08 V, 125 C (+15.8 mV) and at three other supply and temperature crossings.
+     - headroom row at slow_cold over every transistor, 200 mVpp at 1 MHz and 10 MHz; open (-213.6 mV in T3P, every other transistor 15 mV or more). `make crossings` runs it at the other crossings.
    * - Output buffer rings with its 2 pF load
      - serious
      - 1.35 pF MIM from the gate node to y, x side at 80 uA with the input pair in weak inversion.
-     - stability_buffer row at three corners (0.2 to 0.5 % overshoot). The 30-seed and 0.1 ns edge runs are not built.
+     - stability_buffer row at three corners (0.17 to 0.34 % overshoot). `make stability-runs`: 30 mismatch seeds at tt and 0.1 ns edges at the three corners (figures below).
    * - Open bits of C2 conduct at 125 C
      - serious
      - Both banks switch on the signal side.
-     - fc bench at fast_hot and 125 C for the chosen code; THD at fast_hot. The 16-code AC at 125 C and the off-bit current check are not built.
+     - fc bench at fast_hot and 125 C for the chosen code; THD at fast_hot. `make bank-hot` runs all 16 codes at fast_hot, 125 C and both supplies and checks that each open switch passes under 1 % of its bit's closed current (figures below).
    * - Benches passed a dead circuit
      - serious
      - Function margin as the smaller of passband and alias margins, start-up counted only when out ends within 25 mV of in, an x short of 90 % or beyond 110 % of the step reads 100 % overshoot.
@@ -56,8 +57,8 @@ Review of the architecture
      - startup row at three corners; met (at most 0.9 us).
    * - Chapter's equations do not describe this circuit
      - moderate
-     - The error budget solves the conveyor's own nodal equations from the operating point of every device, bias tree included; the chapter's closed forms are printed beside it as a cross-check and miss by up to a factor of 20.
-     - budget row at three corners; met (largest error 0.23 %).
+     - The error budget derives its own closed forms from each conveyor's small-signal node equations at the operating point of every device, the bias lines vbpc and vbn included. The chapter's forms are printed beside them as a cross-check.
+     - budget row at three corners; met (largest error 7.0 %).
 
 Second review of the architecture
 ---------------------------------
@@ -77,7 +78,7 @@ Second review of the architecture
    * - The trim holds only for the 50 Ohm driver that chose it
      - serious
      - The port table asks for a 50 Ohm driver within 10 %, with series resistance added to a lower-impedance driver.
-     - Rows of the project's own, fc_driver_45ohm and fc_driver_55ohm: fc at the code chosen with 50 Ohm, driven through 45 and 55 Ohm, every corner and supply and temperature point. The 45 Ohm row is open at fast_hot, -40 C, 1.32 V (10.64 MHz).
+     - Rows of the project's own, fc_driver_45ohm and fc_driver_55ohm: fc at the code chosen with 50 Ohm, driven through 45 and 55 Ohm, every corner and supply and temperature point. The 45 Ohm row is met (9.60 to 10.43 MHz); the 55 Ohm row is open at tt, 125 C, 1.08 V (9.398 MHz).
    * - Buffer compensation returned to vss loads z2
      - serious
      - The capacitor returns to y, so z2 carries none of its current.
@@ -100,16 +101,16 @@ reviewer given only the specification, the architecture and the changes.
      - Covered by
    * - vbpc stack: two diode drops leave its sink in triode at slow, 1.08 V, -40 C, so the cascoded drains no longer sit at the drain of T4
      - moderate
-     - Weak-inversion sink on its own line. It still enters triode at slow_cold; the drains then rise by under 40 mV. A lower-density replica was tried and moved fc by 15 % with temperature (failure log).
-     - headroom row (the sink is not counted, with the reason in the bench); fc rows at every point.
+     - Weak-inversion sink on its own line, and the cascodes and the lower diode of the stack in wells tied to their sources. A lower-density replica was tried and moved fc by 15 % with temperature (failure log).
+     - headroom row, which counts the sink (+16.8 mV at slow_cold); fc rows at every point.
    * - The cancellation of the x sink conductance by a replica leaves +1.41 e2 in the DC gain with nothing documented against it
      - moderate
      - The gain was centred on transistor-level runs (buffer y side at one eighth, T7 and T8 at L = 4 um).
      - gain_1mhz row at every corner and point, met. The budget bench prints epsilon, r_y and r_z of each conveyor.
    * - Tracking error and rppd drift both lower fc at 125 C; the tracking error also moves fc with the supply
      - moderate
-     - Wider input pair; trim search aimed at 10.2 MHz and the bank placed so that each corner's code lies in its window.
-     - fc row, met with 0.1 MHz to spare at slow_cold.
+     - Wider input pair; bank re-centred and trim search aimed at 10.15 MHz (see the review of the corner runs below).
+     - fc row, met (9.50 to 10.28 MHz).
    * - Buffer start-up with 75 nA into a 1.4 pF gate node
      - moderate
      - The start-up sink is now about 1 uA.
@@ -126,3 +127,112 @@ reviewer given only the specification, the architecture and the changes.
      - moderate
      - The diode and mirror at node n use L = 0.26 um at the density of T4, as the mirror of the x side does.
      - fc and peaking rows at every corner, met.
+
+Review of the corner runs
+-------------------------
+
+The schematic as first signed off was read again against the specification,
+with the sign-off run and `signoff sim` at its side. The failing cases are
+from that run (circuits of the previous release).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The headroom bench left out T3P of ccii_neg (-257 mV) and the sink of the vbpc stack (-44 mV) at slow_cold
+     - serious
+     - The bench reads every transistor of the conveyors and the bias tree from the circuit files. The cascodes and the lower diode of the vbpc stack sit in wells tied to their sources, and T15 is twice as wide. T3P cannot be saturated at 1.08 V and is kept for THD at fast_hot; removing it was tried three ways (failure log).
+     - headroom row at slow_cold; open (-213.6 mV in T3P; T15 +15.1 mV and the vbpc sink +16.8 mV next).
+   * - fc held in its window by where the codes landed: 7 % to 8.5 % spread at a fixed code over supply and temperature, the slow corner at code 0, the 45 Ohm row missed
+     - serious
+     - Breakdown of the spread by conveyor parameter (tracking errors carry about half); four changes tried against it, none below 7 % (failure log). Bank re-centred for codes 6, 1 and 12, search aimed at 10.15 MHz.
+     - fc, fc_driver_45ohm and fc_driver_55ohm rows at every corner and point: fc met (9.50 to 10.28 MHz), 45 Ohm met, 55 Ohm open (9.398 MHz). `make breakdown`. The 6.5 % spread aim stays open in signoff/pending (7.1 %, 8.0 %, 7.1 %).
+   * - fc under mismatch: the code is chosen per corner, not per part, and fc's sigma over 30 seeds is 1.8 %
+     - serious
+     - The trim search runs on the corner's models without mismatch, so every sample keeps the corner's code. The shares of each conveyor parameter are printed by the breakdown bench (z ports and current gains of both integrators lead).
+     - fc_mismatch row, 30 seeds at tt; met (9.49 to 10.57 MHz), only because the typical code's fc is 10.00 MHz (failure log).
+   * - The error budget compared ngspice with a nodal solution of the same netlist, which agrees by construction
+     - serious
+     - Closed forms from each conveyor's node equations at the operating point; the nodal solver is removed.
+     - budget row at three corners; met (largest error 7.0 %). Tests of each form on hand-worked cases.
+   * - Slow, 1.08 V, 125 C: x of ccii_pos follows 89.7 % of a y step and THD is -43.2 dB
+     - serious
+     - T3P at twice the density of T4 and the wider T15. A wider T2 of ccii_pos would follow the step but lowers fc, which the 55 Ohm row cannot spare (failure log).
+     - rows thd_slow_hot, met (-45.6 dB), and stability_lossy_slow_hot, open (89.7 %).
+   * - The crossing of passive corners against transistor corners was never run
+     - moderate
+     - `make crossings` runs the short benches at slow process with bcs passives and fast process with wcs passives.
+     - make crossings (figures below).
+   * - Offset statistic at 24.0 mV of 25 mV
+     - moderate
+     - The offset bench splits each seed's offset into the conveyors' shares. The buffer's T1 is a quarter wider, which centres the mean.
+     - offset row; met (18.4 mV, mean -0.6 mV, sigma 6.0 mV; ccii_neg's share has a sigma of 5.2 mV).
+   * - The held start-up cases pass if the forced node is renamed, because ngspice ignores an .ic on a missing node
+     - moderate
+     - The startup bench fails a case whose v2 does not start within 10 mV of the forced level.
+     - startup row at three corners; tests of the check on good, offset and missing starts.
+   * - Covering runs named in this table were not built: 30 seeds and 0.1 ns edges for stability, 16 codes at 125 C with the off-bit current, noise by device, the y-current check
+     - moderate
+     - Built as make targets (stability-runs, bank-hot, noise-contributions) and in the offset bench.
+     - make bank-hot: every open switch passes under 0.009 % of its bit's closed current at fast_hot, 125 C; the lossy bank's open bits carry 2.6 % to 2.8 % through their junction capacitance, which every fc run includes. Other figures in the rows above.
+
+Review of the changed architecture, third pass
+----------------------------------------------
+
+The changes to the architecture made for the corner runs were read against
+the specification by a reviewer given only the specification, the
+architecture and the changes. The review was made after the changes had been
+simulated, not before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T3P cannot saturate at slow, -40 C at any supply: its drain reaches 0.87 V against a source near 0.62 V at 1.08 V
+     - serious
+     - Kept, and the headroom row is open. A wide-swing mirror (a cascode on T4 too, every copy at about 0.1 V of source-drain voltage) would give T3P room but changes every mirror of the conveyor; it is left for a later change of the architecture.
+     - headroom row; open (-213.6 mV).
+   * - The fc window has no slack: a 4.4 % step and an 8 % spread fill 12 % of 12 %, and the driver tolerance adds 1.35 %
+     - serious
+     - Agreed. The spread is broken down and four changes were tried (failure log); the driver stays at 50 Ohm within 10 %.
+     - fc rows met, fc_driver_55ohm open, fc_spread open.
+   * - The span from C(k) alone is 1.630, short of 1.667
+     - moderate
+     - The row reads the span of fc(k), which the conveyors' poles widen.
+     - trim_span row; met (1.678 to 1.712).
+   * - THD at fast_hot rests on T18's density offset, which grows with temperature
+     - moderate
+     - Kept; the fast, 1.08 V, 125 C crossing was run.
+     - thd row (-46.5 dB at fast_hot); make crossings (figures below).
+   * - With R halved, a full-scale input step could push ix past I1 and turn T2 of ccii_pos off
+     - moderate
+     - Checked: at 10 MHz and 200 mVpp T2 of ccii_pos keeps 77 uA and T13 of ccii_neg 27 uA or more at the three corners (transient runs of the filter outside the benches, not kept), and full-scale steps settle without a stuck state.
+     - make step: 200 mV steps with 1 ns edges settle to 2 mV in 101 ns to 111 ns at the three corners.
+   * - Only the lower diode of the vbpc stack gains from a well of its own, and 22 mV of sink headroom leaves nothing for mismatch
+     - moderate
+     - The wells are on the lower diode and on the cascodes, as the text now says. The sink's margin is not run under mismatch.
+     - headroom row, which counts the sink (+16.8 mV at slow_cold).
+   * - R1/Rq is 1.46, not the 1.41 of the gain expression
+     - minor
+     - Text corrected.
+     - gain_1mhz row, met.
+   * - The buffer's T1 cannot be a fifth wider with equal fingers, and its offset grows with temperature
+     - minor
+     - T1 has five fingers of T2's width, a quarter wider; text corrected. The offset is judged at tt only.
+     - offset row at tt.
+   * - The separate cascode wells add wells, taps and spacing to the core, and the MIM area has grown
+     - minor
+     - To be drawn with the layout; the datasheet's area estimate is updated.
+     - layout of filter_core (pending).
+   * - The buffer's compensation capacitor is 1.35 pF, below the plan's 2 to 3 pF
+     - minor
+     - Kept; its loop was measured with the 2 pF load.
+     - stability_buffer row (0.17 % to 0.34 %); make stability-runs; make loopgain (least return difference 0.87 or more).

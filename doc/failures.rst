@@ -204,3 +204,206 @@ a smaller source-drain voltage than T4, the mean output offset moved by +6 mV
 (the offset statistic read 30.1 mV), the trim span at fast_hot fell to 1.665
 and the slow corner's fc reached 10.63 MHz. The change was reverted; a lift of
 n that keeps T6 matched to T4 would need its own replica.
+
+Headroom count that left devices out
+------------------------------------
+
+The headroom bench listed its devices by hand and left out the cascode T3P of
+ccii_neg and the sink of the vbpc stack. Counted, they read -257 mV and
+-44 mV at slow_cold. The bench now reads every transistor of the conveyors and
+of the bias tree from the circuit files and prints each margin. Only the trim
+banks' switches, which work in triode, and nothing else are left out.
+
+The vbpc sink was short of headroom because the replica cascode XP3 carried
+body effect. Every PMOS cascode (T5C, T6C, T14C) and XP3 now sit in wells of
+their own tied to their sources, which lowers their gate drop by the body
+effect and leaves the sink 22 mV of margin. T15 of ccii_neg was drawn twice as
+wide, at 0.31 uA/um, and its margin rose from 1 mV to 16 mV. T18 was widened
+with it to keep the ratio of densities.
+
+T3P holds the drain of T3 at that of T4 only above about 1.2 V. At 1.08 V the
+gate node rises to 0.92 V at the y peak, so T3 and T3P would need their common
+node above 1.02 V, and no bias keeps both saturated. Taking T3P out was tried
+three ways (schematic runs at the corner's code):
+
+#. T3P left out: THD at fast_hot -40.5 dB against the row's -45 dB. The x-y
+   offset of ccii_neg then grows with the supply, v1 and v2 sit 13 mV lower at
+   fast, 1.32 V, 125 C, and the sinks under z1 and z2 compress the trough.
+#. T3P left out and T1 of ccii_neg at 1/6.4 of T2's width, which lifts v1:
+   THD -48.0 dB at fast_hot and -51.9 dB at slow, 1.08 V, 125 C, but the
+   fixed-code spread of fc over the four supply and temperature points grew
+   from 7.0 % to 8.6 % at tt and from 7.7 % to 9.1 % at slow, because the
+   higher levels cut the drain-source voltage of T2 at 1.08 V.
+#. As the second, with T2 and its replica of ccii_neg 1.5 times wider: THD
+   -48.0 dB at fast_hot, spread 8.7 % at tt.
+
+T3P is kept. The headroom row reads -214 mV in T3P and stays open. Every other
+transistor keeps 15 mV or more. Where T3P leaves saturation during the swing
+it costs THD: at the width of T3, slow_cold read -50.4 dB with it and -57 dB
+without. At twice the density of T4 it distorts less there. THD then reads
+-48.7 dB at slow_cold, -46.5 dB at fast_hot and -45.6 dB at slow, 1.08 V,
+125 C, against -50.4 dB, -45.9 dB and -44.0 dB at the width of T3, and the
+fixed-code spread of fc moves by under 0.3 %. A quarter of T3's width gave
+-47.0 dB at the slow hot crossing but lowered fc by 1 % and widened its
+spread to 7.8 % at tt.
+
+Spread of the cutoff with the supply
+------------------------------------
+
+At a fixed code fc rises 5 % to 7 % from 1.08 V to 1.32 V, while temperature
+moves it by 3 % or less. The breakdown bench (`make breakdown`) builds the
+model of the filter from each conveyor's parameters at 1.08 V, then moves one
+group of parameters at a time to its value at 1.32 V. At tt and 27 C, with the
+circuits of this entry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter group
+     - ccii_pos, %
+     - ccii_neg, %
+     - buffer, %
+   * - tracking error epsilon
+     - +1.56
+     - +1.62
+     - 0.00
+   * - r_x
+     - +0.81
+     - -0.06
+     - -0.27
+   * - current gain
+     - +0.44
+     - +0.48
+     -
+   * - z port (r_z, c_z, g_z)
+     - +0.27
+     - +0.41
+     -
+   * - y port (r_y, c_y, y current)
+     - -0.87
+     - -0.01
+     - +0.12
+   * - x pole
+     - -0.46
+     - -0.20
+     - 0.00
+   * - mirror pole
+     - -0.18
+     - -0.20
+     -
+
+All groups together move the model's fc by 3.4 %, and the passives (the
+banks' switches) by -0.08 %. The transistors move by 5.2 % at tt and 27 C, so
+the model leaves about a third of the spread unexplained. The tracking errors
+carry the largest share. The epsilon of ccii_pos falls from 6.2 % to 4.9 %
+between 1.08 V and 1.32 V, and follows gds2/gm2 + gds3/gm1: the drain of T2
+sits one gate drop of T4 below vdd, so its drain-source voltage runs from
+0.34 V to 0.58 V at tt, and gds2/gm2 falls from 4.4 % to 3.4 %. At slow and
+-40 C the drain-source voltage is 0.25 V at 1.08 V.
+
+Four changes were tried against the tracking error. The table gives the
+fixed-code spread of fc over the four supply and temperature points at tt,
+slow and fast (scratch runs of the filter at codes 5, 0 and 11):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt, %
+     - slow, %
+     - fast, %
+   * - wells on the cascodes' sources, wider T15
+     - 7.0
+     - 8.1
+     - 6.8
+   * - as above with T3P at twice the density of T4 (kept)
+     - 7.1
+     - 8.0
+     - 7.1
+   * - T1 and T2 at L = 2 um, twice as wide
+     - 22.8
+     -
+     -
+   * - T2 of both integrators twice as wide
+     - 8.7
+     -
+     -
+   * - T2 of ccii_neg 1.5 times wider
+     - 7.6
+     - 8.4
+     - 7.5
+   * - PMOS mirrors 1.5 times wider (lower density, lower gate drop of T4)
+     - 7.2
+     - 8.0
+     - 7.4
+
+The longer input pair lowers the x poles and fc falls by 20 % with a strong
+temperature dependence. The wider input pairs cut the supply spread at 27 C
+(5.2 % to 4.6 % at tt) but lower the x poles, whose rise with temperature had
+offset the +170 ppm/K of rppd, so the spread over the four points grew. The
+lower-density mirror gains 25 mV of drain voltage for T2, too little to matter.
+No change reached the 6.5 % aim. A supply-independent drain voltage for T2
+needs a cascode on T2 with its own bias, for which the 1.08 V supply leaves no
+room at the x peak, or a folded input stage, which is a change to the
+architecture.
+
+Trim bank re-centred
+--------------------
+
+With the code search aimed at 10.2 MHz the slow corner chose code 0, the end
+of the bank. The fixed MIM was cut by 5.1 % and the bits by 2.4 %, both fitted
+to transistor-level fc(k) at the three corners by a model fc = A / (C + Cx)^g
+of each corner (fit error under 0.07 %). The search now aims at 10.15 MHz and
+chooses codes 6, 1 and 12 at tt, slow_cold and fast_hot. The span is 1.673 to
+1.710 and the largest step 4.38 %. The bank cannot do much better: the three
+corners' fc at one code spans a ratio of 1.50, so the 16 codes leave only
+about three codes of room, and a larger span costs a larger step.
+
+Offset centred
+--------------
+
+The offset statistic read 25.0 mV of 25 mV after the changes above (mean
++7.4 mV, sigma 5.9 mV over 30 seeds). The offset bench now splits each seed's
+offset into the conveyors' shares from their x-y offsets, z current errors
+and y currents: ccii_pos -7.8 mV, ccii_neg +7.7 mV (sigma 5.2 mV) and buffer
++7.5 mV. The buffer's T1 was drawn a quarter wider, which moves its x-y offset
+by about -9 mV without touching the internal nodes, and the statistic fell to
+19.6 mV. The spread comes from ccii_neg, whose z current error (7.6 uA mean,
+2.1 uA sigma) and x-y offset are correlated.
+
+Cutoff under mismatch
+---------------------
+
+The trim search ran with the mismatch of the sample, so each part chose its
+own code. It now runs on the corner's nominal models and the code is held.
+With the code held at the typical corner's, fc over 30 seeds has a sigma of
+1.8 %. With the typical code's fc at 10.09 MHz the mean plus 3 sigma read
+10.63 MHz. In the final circuit the code's fc is 10.00 MHz and the row reads
+9.49 MHz to 10.57 MHz, met only because the code lands there. The
+breakdown bench, with the passives nominal, gives a sigma of 1.23 % from the
+conveyors alone. The largest shares are the z port of ccii_neg (1.51 %), its
+current gain (1.05 %), the z port of ccii_pos (0.81 %) and its current gain
+(0.63 %): the cancellations of the sink conductances at z and the mirrors of
+L = 0.26 um. Larger mirrors would lower the mirror poles, which the trim
+window cannot spare. The passives were left nominal in this breakdown because
+the model's reading of a resistor refuses the small asymmetry that the kit's
+rppd shows under mismatch.
+
+Cutoff window and the 55 Ohm driver
+-----------------------------------
+
+At tt the four supply and temperature points with both drivers span 0.94 to
+1.03 of the code's fc at 27 C and 1.2 V, and 30 seeds span 0.95 to 1.06 of it.
+Both rows then hold only for a code's fc between 10.00 MHz and 10.03 MHz. The
+final circuit's code sits at 10.00 MHz, so the 55 Ohm row reads 9.398 MHz at
+125 C and 1.08 V and stays open, while the mismatch row is met. Moving the
+bank by 1 % would meet the first and miss the second.
+
+Crossing at slow, 1.08 V, 125 C (second pass)
+---------------------------------------------
+
+The crossing is now judged by two rows of the project's own. THD reads
+-45.6 dB with the narrower T3P (from -43.2 dB). x of ccii_pos follows 89.7 %
+of the y step, so its overshoot reads 100 %. T2 of ccii_pos 1.25 and 1.5 times
+wider follows 90.05 % and 90.28 %, but lowers fc by 0.4 % and 0.6 % at tt and
+slow, which the 55 Ohm row cannot spare, so the row stays open.
