@@ -67,8 +67,9 @@ DEVICES = [
     Device("ccii_neg", "XT1", "nmos", "input, y side diode", 1, 20, 4, None, 0.5, 0.32, match="XT2"),
     Device("ccii_neg", "XT4", "pmos", "mirror diode", 0.26, 160, 10, 21.2, 0.5, 0),
     Device("ccii_neg", "XT3", "pmos", "mirror to T1", 0.26, 20, 10, None, 0.5, 0, match="XT4"),
-    Device("ccii_neg", "XT3P", "pmos", "cascode of XT3, drain at the input gate node", 0.26, 20, 10, None, 0.15, 0,
-           match="XT14C"),
+    Device("ccii_neg", "XT3P", "pmos", "cascode of XT3, drain at the input gate node; fixed: twice the density of"
+           " XT4, since it leaves saturation during the swing at low supply and a narrow device distorts less",
+           0.26, 20, 10, None, 0.15, 0, fixed_ng=2),
     Device("ccii_neg", "XT5", "pmos", "mirror to T7", 0.26, 20, 10, None, 0.5, 0, match="XT4"),
     Device("ccii_neg", "XT5C", "pmos", "cascode of XT5", 0.26, 20, 10, None, 0.5, 0, match="XT14C"),
     Device("ccii_neg", "XT6", "pmos", "mirror into node n, no cascode", 0.26, 160, 10, None, 0.5, 0, match="XT4"),
@@ -78,8 +79,8 @@ DEVICES = [
     Device("ccii_neg", "XT2R", "nmos", "replica of the x side into node n", 1, 160, 4, None, 0.5, 0.32,
            match="XT2"),
     Device("ccii_neg", "XI1R", "nmos", "replica of the x sink", 2, 160, 8, None, 0.15, 0, match="XI1"),
-    Device("ccii_neg", "XT15", "nmos", "copy of the z side into node n, half XT2's density for drain headroom", 1,
-           80, 4, 20.7, 0.5, 0.32),
+    Device("ccii_neg", "XT15", "nmos", "copy of the z side into node n; fixed: a quarter of XT2's density, deep in"
+           " weak inversion for its drain headroom at 1.08 V", 1, 80, 4, None, 0.5, 0.32, fixed_ng=64),
     Device("ccii_neg", "XI3", "nmos", "copy of the z sink", 2, 80, 8, None, 0.15, 0, match="XI4"),
     Device("ccii_neg", "XT13", "pmos", "diode at node n", 0.26, 80, 10, None, 0.5, 0, match="XT4"),
     Device("ccii_neg", "XT14", "pmos", "mirror of XT13 to z", 0.26, 80, 10, None, 0.5, 0, match="XT13"),
@@ -91,14 +92,15 @@ DEVICES = [
     Device("ccii_neg", "XT17", "pmos", "source of the z level shift", 2, 20, 10, None, 0.5, 0, match="XT20"),
     Device("ccii_neg", "XT18", "nmos",
            "z level shift diode; fixed: 2.7 times XT15's density, its extra gate drop makes up for XT15's drain"
-           " voltage so zr sits at z", 1, 20, 4, None, 0.5, 0.32, fixed_ng=3),
+           " voltage so zr sits at z", 1, 20, 4, None, 0.5, 0.32, fixed_ng=6),
     Device("ccii_neg", "XT19", "nmos", "return of the z level shift current", 2, 20, 8, None, 0.15, 0,
            match="bias_tree.XN0"),
     Device("ccii_neg", "XS1", "nmos", "start-up of the mirror; fixed: two 1 um fingers at L 2 um, about 1 uA off"
            " vbn", 2, None, 1, None, 0.5, 0, fixed_ng=2, gate="bias_tree.XN0"),
 
     Device("ccii_buffer", "XT2", "nmos", "input, x side", 1, 80, 4, 20.7, 0.5, 0.32),
-    Device("ccii_buffer", "XT1", "nmos", "input, y side diode", 1, 10, 4, None, 0.5, 0.32, match="XT2"),
+    Device("ccii_buffer", "XT1", "nmos", "input, y side diode; fixed: a quarter wider than an eighth of XT2, which"
+           " centres the filter's output offset", 1, 10, 4, None, 0.5, 0.32, fixed_ng=5),
     Device("ccii_buffer", "XT4", "pmos", "mirror diode", 0.26, 80, 10, 21.2, 0.5, 0),
     Device("ccii_buffer", "XT3", "pmos", "mirror to T1", 0.26, 10, 10, None, 0.5, 0, match="XT4"),
     Device("ccii_buffer", "XT5", "pmos", "mirror to T7", 0.26, 10, 10, None, 0.5, 0, match="XT4"),

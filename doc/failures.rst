@@ -250,56 +250,83 @@ spread to 7.8 % at tt.
 Spread of the cutoff with the supply
 ------------------------------------
 
-At a fixed code fc rises 5 % to 7 % from 1.08 V to 1.32 V, while temperature
+At a fixed code fc rises 4 % to 8 % from 1.08 V to 1.32 V, while temperature
 moves it by 3 % or less. The breakdown bench (`make breakdown`) builds the
 model of the filter from each conveyor's parameters at 1.08 V, then moves one
-group of parameters at a time to its value at 1.32 V. At tt and 27 C, with the
-circuits of this entry:
+group of parameters at a time to its value at 1.32 V, at the corner's own
+temperature. Shares in % of fc, with the circuits as kept:
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter group
-     - ccii_pos, %
-     - ccii_neg, %
-     - buffer, %
+     - ccii_pos tt
+     - slow, -40 C
+     - fast, 125 C
+     - ccii_neg tt
+     - slow, -40 C
+     - fast, 125 C
    * - tracking error epsilon
-     - +1.56
-     - +1.62
-     - 0.00
+     - +1.57
+     - +1.69
+     - +1.44
+     - +1.49
+     - +3.01
+     - +1.20
    * - r_x
-     - +0.81
-     - -0.06
-     - -0.27
+     - +0.80
+     - +0.95
+     - +0.78
+     - -0.03
+     - +0.37
+     - -0.04
    * - current gain
-     - +0.44
-     - +0.48
-     -
+     - +0.45
+     - +0.57
+     - +0.34
+     - +0.49
+     - +0.62
+     - +0.19
    * - z port (r_z, c_z, g_z)
      - +0.27
-     - +0.41
-     -
+     - +0.39
+     - +0.17
+     - +0.42
+     - +0.43
+     - +0.38
    * - y port (r_y, c_y, y current)
-     - -0.87
-     - -0.01
-     - +0.12
+     - -0.88
+     - -1.36
+     - -0.49
+     - -0.06
+     - +0.64
+     - -0.12
    * - x pole
-     - -0.46
-     - -0.20
-     - 0.00
+     - -0.47
+     - -0.53
+     - -0.38
+     - -0.17
+     - -0.44
+     - -0.09
    * - mirror pole
-     - -0.18
-     - -0.20
-     -
+     - -0.19
+     - -0.21
+     - -0.16
+     - -0.22
+     - -0.21
+     - -0.17
 
-All groups together move the model's fc by 3.4 %, and the passives (the
-banks' switches) by -0.08 %. The transistors move by 5.2 % at tt and 27 C, so
-the model leaves about a third of the spread unexplained. The tracking errors
-carry the largest share. The epsilon of ccii_pos falls from 6.2 % to 4.9 %
-between 1.08 V and 1.32 V, and follows gds2/gm2 + gds3/gm1: the drain of T2
-sits one gate drop of T4 below vdd, so its drain-source voltage runs from
-0.34 V to 0.58 V at tt, and gds2/gm2 falls from 4.4 % to 3.4 %. At slow and
--40 C the drain-source voltage is 0.25 V at 1.08 V.
+The buffer adds -0.1 % to -0.2 % and the banks' switches under 0.13 %. All
+groups together move the model's fc by 3.3 %, 6.0 % and 2.9 %, where the
+transistors move by 4.9 % (tt, 27 C), 7.9 % (slow, -40 C) and 4.3 % (fast,
+125 C), so the model leaves a quarter to a third of the spread unexplained.
+The tracking errors carry the largest share, ccii_neg's most of all at slow
+and -40 C, where T3P of ccii_neg moves from deep triode at 1.08 V towards
+saturation at 1.32 V. The epsilon of ccii_pos falls from 6.2 % to 4.9 % between 1.08 V and
+1.32 V at tt, and follows gds2/gm2 + gds3/gm1: the drain of T2 sits one gate
+drop of T4 below vdd, so its drain-source voltage runs from 0.34 V to 0.58 V
+at tt, and gds2/gm2 falls from 4.4 % to 3.4 %. At slow and -40 C the
+drain-source voltage is 0.25 V at 1.08 V.
 
 Four changes were tried against the tracking error. The table gives the
 fixed-code spread of fc over the four supply and temperature points at tt,
@@ -380,9 +407,9 @@ With the code held at the typical corner's, fc over 30 seeds has a sigma of
 1.8 %. With the typical code's fc at 10.09 MHz the mean plus 3 sigma read
 10.63 MHz. In the final circuit the code's fc is 10.00 MHz and the row reads
 9.49 MHz to 10.57 MHz, met only because the code lands there. The
-breakdown bench, with the passives nominal, gives a sigma of 1.23 % from the
-conveyors alone. The largest shares are the z port of ccii_neg (1.51 %), its
-current gain (1.05 %), the z port of ccii_pos (0.81 %) and its current gain
+breakdown bench, with the passives nominal, gives a sigma of 1.24 % from the
+conveyors alone. The largest shares are the z port of ccii_neg (1.52 %), its
+current gain (1.06 %), the z port of ccii_pos (0.81 %) and its current gain
 (0.63 %): the cancellations of the sink conductances at z and the mirrors of
 L = 0.26 um. Larger mirrors would lower the mirror poles, which the trim
 window cannot spare. The passives were left nominal in this breakdown because
