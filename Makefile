@@ -66,7 +66,7 @@ stability-runs: | build
 	echo "30 mismatch seeds at tt, 1 ns edges:" >> build/stability_runs.log; \
 	$(PYTHON) benches/stability.py 30 build/stability_seeds/spec/stability/tt_sample_*/command.log >> build/stability_runs.log 2>&1 || status=1; \
 	echo "0.1 ns edges at tt, slow_cold and fast_hot:" >> build/stability_runs.log; \
-	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/*/command.log >> build/stability_runs.log 2>&1 || status=1; \
+	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/tt_edge_1e-10/command.log build/stability_edges/spec/stability/slow_cold_edge_1e-10/command.log build/stability_edges/spec/stability/fast_hot_edge_1e-10/command.log >> build/stability_runs.log 2>&1 || status=1; \
 	cat build/stability_runs.log; exit $$status
 
 .PHONY: noise-contributions bank-hot breakdown step

@@ -42,11 +42,11 @@ Review of the architecture
    * - Output buffer rings with its 2 pF load
      - serious
      - 1.35 pF MIM from the gate node to y, x side at 80 uA with the input pair in weak inversion.
-     - stability_buffer row at three corners (0.17 to 0.34 % overshoot). `make stability-runs`: 30 mismatch seeds at tt and 0.1 ns edges at the three corners (figures below).
+     - stability_buffer row at three corners (0.17 to 0.34 % overshoot). `make stability-runs`: worst x overshoot over 30 mismatch seeds at tt 0.20 %, 0.22 % and 0.23 % (ccii_pos, ccii_neg, buffer), and with 0.1 ns edges at the three corners 0.24 %, 0.32 % and 0.34 %.
    * - Open bits of C2 conduct at 125 C
      - serious
      - Both banks switch on the signal side.
-     - fc bench at fast_hot and 125 C for the chosen code; THD at fast_hot. `make bank-hot` runs all 16 codes at fast_hot, 125 C and both supplies and checks that each open switch passes under 1 % of its bit's closed current (figures below).
+     - fc bench at fast_hot and 125 C for the chosen code; THD at fast_hot. `make bank-hot` runs all 16 codes at fast_hot, 125 C and both supplies and checks that each open switch passes under 1 % of its bit's closed current (at most 0.009 %).
    * - Benches passed a dead circuit
      - serious
      - Function margin as the smaller of passband and alias margins, start-up counted only when out ends within 25 mV of in, an x short of 90 % or beyond 110 % of the step reads 100 % overshoot.
