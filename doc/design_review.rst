@@ -166,7 +166,7 @@ from that run (circuits of the previous release).
    * - The crossing of passive corners against transistor corners was never run
      - moderate
      - `make crossings` runs the short benches at slow process with bcs passives and fast process with wcs passives.
-     - make crossings (figures below).
+     - make crossings. slow_bcs: fc 9.404 to 10.195 MHz and span 1.669, met with almost nothing to spare; the 55 Ohm row misses (9.268 MHz at -40 C, 1.08 V) and is listed; THD -47.8 dB; start-up 1.04 us. fast_wcs: every short bench met (THD -46.8 dB, step 4.43 %). The headroom row, judged at slow_cold only, reads T3P's miss at each crossing.
    * - Offset statistic at 24.0 mV of 25 mV
      - moderate
      - The offset bench splits each seed's offset into the conveyors' shares. The buffer's T1 is a quarter wider, which centres the mean.
@@ -211,7 +211,7 @@ simulated, not before.
    * - THD at fast_hot rests on T18's density offset, which grows with temperature
      - moderate
      - Kept; the fast, 1.08 V, 125 C crossing was run.
-     - thd row (-46.5 dB at fast_hot); make crossings (figures below).
+     - thd row (-46.5 dB at fast_hot); make crossings: -50.1 dB at fast, 1.08 V, 125 C and -46.8 dB at fast with wcs passives.
    * - With R halved, a full-scale input step could push ix past I1 and turn T2 of ccii_pos off
      - moderate
      - Checked: at 10 MHz and 200 mVpp T2 of ccii_pos keeps 77 uA and T13 of ccii_neg 27 uA or more at the three corners (transient runs of the filter outside the benches, not kept), and full-scale steps settle without a stuck state.

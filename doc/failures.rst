@@ -434,3 +434,15 @@ The crossing is now judged by two rows of the project's own. THD reads
 of the y step, so its overshoot reads 100 %. T2 of ccii_pos 1.25 and 1.5 times
 wider follows 90.05 % and 90.28 %, but lowers fc by 0.4 % and 0.6 % at tt and
 slow, which the 55 Ohm row cannot spare, so the row stays open.
+
+Passive corners crossed with transistor corners
+-----------------------------------------------
+
+`make crossings` now also runs the short benches with slow transistors and bcs
+passives (1.08 V, -40 C) and with fast transistors and wcs passives (1.32 V,
+125 C). The fast one meets every row (THD -46.8 dB, largest trim step
+4.43 %). The slow one meets the fc row at 9.404 MHz to 10.195 MHz and the span
+at 1.669, with almost nothing to spare, and misses the 55 Ohm row (9.268 MHz at
+-40 C and 1.08 V). The miss is listed in signoff/pending. It has the same
+cause as the 55 Ohm miss at tt: the spread over supply and temperature leaves
+no room beside the trim step.
