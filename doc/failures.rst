@@ -416,6 +416,19 @@ window cannot spare. The passives were left nominal in this breakdown because
 the model's reading of a resistor refuses the small asymmetry that the kit's
 rppd shows under mismatch.
 
+The same question was put to the transistors by switching the kit's mismatch
+off (mm_ok=0) on every device but one group, over 12 seeds at tt (scratch runs
+of the filter at code 6). The sigma of fc is 1.04 % from ccii_pos's PMOS
+mirror (0.55 % from T4 and T6 alone), 0.86 % from ccii_neg's (0.69 % from T4
+and T6), 0.52 % from ccii_neg's node n mirror (T13, T14), 0.30 % from the bias
+tree and 0.29 % from the resistors and capacitors. Every other group gives
+under 0.13 %. The mirrors carry the spread through the conveyors' current
+gain: T4 and T6 at L = 0.26 um have a threshold sigma of 0.24 mV at 20 times
+their current in gm/ID, about 0.5 % of current. A longer channel lowers the
+mirror pole, twice the width at the same current gains only 15 %, and source
+degeneration would take the drain voltage of T2 that the 1.08 V supply
+cannot spare, so no change was made.
+
 Cutoff window and the 55 Ohm driver
 -----------------------------------
 

@@ -75,11 +75,12 @@ which a step counts as followed. The offset of 18.4 mV has a mean of
 -0.6 mV and a sigma of 6.0 mV, most of it from ccii_neg.
 
 At a fixed code fc spreads by 7.1 %, 8.0 % and 7.1 % over the four supply and
-temperature points at tt, slow and fast, and the trim step is up to 4.4 %, so
-the fc rows keep only 1 % to 3 % to their limits and the 55 Ohm driver row
-misses by 2 kHz. The spread comes mostly from the conveyors' tracking error,
-which falls as the supply rises (see the failure log). All of these rows are
-judged on the schematic and will be judged again on the extracted core.
+temperature points at tt, slow and fast (runs of the filter at the corners'
+codes, outside the benches), and the trim step is up to 4.4 %, so the fc rows
+keep only 1 % to 3 % to their limits and the 55 Ohm driver row misses by
+2 kHz. The spread comes mostly from the conveyors' tracking error, which
+falls as the supply rises (see the failure log). All of these rows are judged
+on the schematic and will be judged again on the extracted core.
 
 The model of the filter takes each conveyor's measured parameters at the
 corner (tracking error, current gain, port admittances, x and mirror poles, a
