@@ -58,27 +58,23 @@ HEADER = """* tt
 """
 
 
-def test_mismatch_header_draws_its_own_seed(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
+@pytest.fixture
+def header(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    return path
+
+
+def test_mismatch_header_draws_its_own_seed(header):
     header.write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     text = breakdown.mismatch_header(7)
     assert text.count("_mismatch") == 5
     assert "dio_tt\n" in text
     assert "seed=7 method=gear" in text
 
 
-def test_mismatch_header_without_seed_fails(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER.replace("seed=1 ", ""))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    with pytest.raises(lowpass.BenchError):
-        breakdown.mismatch_header(7)
-
-
-def test_mismatch_header_of_another_kit_fails(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER.replace("mos_tt", "nokit_mos"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+@pytest.mark.parametrize("text", [HEADER.replace("seed=1 ", ""), HEADER.replace("mos_tt", "nokit_mos")])
+def test_mismatch_header_without_seed_or_of_another_kit_fails(header, text):
+    header.write_text(text)
     with pytest.raises(lowpass.BenchError):
         breakdown.mismatch_header(7)
