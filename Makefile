@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings plots clean
+.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step
 
 all: typical
 
@@ -49,7 +49,6 @@ build/crossings.toml: $(MAIN) | build
 		'[[corner]]' 'name = "fast_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 125' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $@
 	@signoff validate $@ > /dev/null
 
-.PHONY: loopgain stability-runs
 SIM_JOBS ?= 2
 
 # each conveyor's internal loop gain at the three corners, printed and not judged
@@ -68,8 +67,6 @@ stability-runs: | build
 	echo "0.1 ns edges at tt, slow_cold and fast_hot:" >> build/stability_runs.log; \
 	$(PYTHON) benches/stability.py 3 build/stability_edges/spec/stability/tt_edge_1e-10/command.log build/stability_edges/spec/stability/slow_cold_edge_1e-10/command.log build/stability_edges/spec/stability/fast_hot_edge_1e-10/command.log >> build/stability_runs.log 2>&1 || status=1; \
 	cat build/stability_runs.log; exit $$status
-
-.PHONY: noise-contributions bank-hot breakdown step
 
 # each device's share of the output noise at the three corners, printed and not judged
 noise-contributions: | build

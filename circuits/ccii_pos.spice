@@ -8,7 +8,7 @@ XT1 g g y vss sg13_lv_nmos w=16u l=1u ng=4 $ one eighth of XT2, so its VGS equal
 
 * pmos mirror, weak inversion for the x headroom
 * Each cascode sits in a well of its own tied to its source. Without body effect
-* its gate drop matches XP3's, and the sink of the vbpc stack keeps 20 mV of
+* its gate drop matches XP3's, and the sink of the vbpc stack keeps 17 mV of
 * headroom at slow, 1.08 V, -40 C.
 XT4 d4 d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ 0.5 uA/um keeps VSG near 0.49 V at slow and -40 C
 XT3 g d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds T1

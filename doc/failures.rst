@@ -245,7 +245,14 @@ without. At twice the density of T4 it distorts less there. THD then reads
 125 C, against -50.4 dB, -45.9 dB and -44.0 dB at the width of T3, and the
 fixed-code spread of fc moves by under 0.3 %. A quarter of T3's width gave
 -47.0 dB at the slow hot crossing but lowered fc by 1 % and widened its
-spread to 7.8 % at tt.
+spread to 7.8 % at tt. Three and six times T3's width did worse at the slow
+hot crossing (-41.8 dB and -40.0 dB) and at fast_hot (-45.1 dB and -44.8 dB).
+
+T7 and T8 of every conveyor were also drawn twice as wide, for more drain
+headroom of T8 at the y trough at fast_hot. THD did not change (-40.7 dB
+against -40.3 dB, with T3P left out), and the drain capacitance on z1 and z2
+took the trim span at fast_hot from 1.674 to 1.648, so the change was
+reverted.
 
 Spread of the cutoff with the supply
 ------------------------------------
