@@ -22,6 +22,7 @@ unit:
 
 sizes:
 	$(PYTHON) design/sizing.py --compare circuits
+	$(PYTHON) design/trim_bank.py --check
 
 tables:
 	$(PYTHON) design/gmid/sweep.py

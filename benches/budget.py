@@ -7,8 +7,9 @@ from budget_model import BudgetError, Figures, Loads
 DECK = "budget_conveyors"
 CODE = 7
 CONVEYORS = {
-    "pos": {"cell": "ccii_pos", "z": True, "x_resistor": "xr1", "x_load": ("cparasitic", "xw1"), "z_load": ("xrq", "xc1")},
-    "neg": {"cell": "ccii_neg", "z": True, "x_resistor": "xr2", "x_load": ("cparasitic", "xw1")},
+    "pos": {"cell": "ccii_pos", "z": True, "x_resistor": ("xr1a", "xr1b", "xr1c"), "x_load": ("cparasitic", "xw1"),
+            "z_load": (("xrqa", "xrqb"), "xc1")},
+    "neg": {"cell": "ccii_neg", "z": True, "x_resistor": ("xr2a", "xr2b", "xr2c"), "x_load": ("cparasitic", "xw1")},
     "buffer": {"cell": "ccii_buffer", "z": False, "x_load": ("c", "cload"), "compensation": "xcc"},
 }
 FIGURES = {
@@ -108,14 +109,14 @@ class Setup:
         # passives on the conveyor's pins, each with the read ngspice answers
         self.passives = {}
         if "x_resistor" in setup:
-            self.passives["r_x"] = [passive_read("rppd", f"{self.drive}.{setup['x_resistor']}")]
+            self.passives["r_x"] = [passive_read("rppd", f"{self.drive}.{unit}") for unit in setup["x_resistor"]]
         kind, name = setup["x_load"]
         self.passives["c_x"] = [passive_read(kind, f"{self.drive}.{name}")]
         if "compensation" in setup:
             self.passives["c_comp"] = [passive_read("cap_cmim", f"{self.drive}.xc.{setup['compensation']}")]
         if "z_load" in setup:
-            resistor, bank = setup["z_load"]
-            self.passives["r_q"] = [passive_read("rppd", f"{self.drive}.{resistor}")]
+            units, bank = setup["z_load"]
+            self.passives["r_q"] = [passive_read("rppd", f"{self.drive}.{unit}") for unit in units]
             capacitors = budget_model.instances(subcircuits, "trim_bank", {"cap_cmim"})
             if not capacitors:
                 raise BudgetError("trim_bank holds no capacitor")

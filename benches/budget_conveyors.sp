@@ -26,10 +26,13 @@ ry ys y {rsource}
 Xc y xc zc vbn vbp vbpc vdd 0 ccii_pos
 ix in xc dc 0 ac {xdrive}
 vmx xc x dc 0
-XR1 x in 0 rppd w=4u l=15.2u b=0 ps=0.18u
+XR1A x r1a 0 rppd w=4u l=4.89u b=0 ps=0.18u
+XR1B r1a r1b 0 rppd w=4u l=4.89u b=0 ps=0.18u
+XR1C r1b in 0 rppd w=4u l=4.89u b=0 ps=0.18u
 XW1 x 0 cparasitic c=20f
 vmz zc z dc 0 ac {zdrive}
-XRQ z in 0 rppd w=4u l=10.3u b=0 ps=0.18u
+XRQA z rqa 0 rppd w=4u l=4.89u b=0 ps=0.18u
+XRQB rqa in 0 rppd w=4u l=4.89u b=0 ps=0.18u
 XC1 z in t3 t2 t1 t0 0 trim_bank
 XW2 z 0 cparasitic c=30f
 .ends
@@ -45,7 +48,9 @@ ry ys y {rsource}
 Xc y xc zc vbn vbp vbpc vdd 0 ccii_neg
 ix in xc dc 0 ac {xdrive}
 vmx xc x dc 0
-XR2 x in 0 rppd w=4u l=15.2u b=0 ps=0.18u
+XR2A x r2a 0 rppd w=4u l=4.89u b=0 ps=0.18u
+XR2B r2a r2b 0 rppd w=4u l=4.89u b=0 ps=0.18u
+XR2C r2b in 0 rppd w=4u l=4.89u b=0 ps=0.18u
 XW1 x 0 cparasitic c=20f
 vmz zc in dc 0 ac {zdrive}
 .ends

@@ -2,9 +2,10 @@
 
 .subckt integrator_lossy in v1 v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss
 Xconveyor v2 x1 v1 vbn vbp vbpc vdd vss ccii_pos
-XR1 x1 in vss rppd w=4u l=15.2u b=0 ps=0.18u
-XRQ v1 in vss rppd w=4u l=10.3u b=0 ps=0.18u
+XR1A x1 r1a vss rppd w=4u l=4.89u b=0 ps=0.18u $ three units of 335 Ohm
+XR1B r1a r1b vss rppd w=4u l=4.89u b=0 ps=0.18u
+XR1C r1b in vss rppd w=4u l=4.89u b=0 ps=0.18u
+XRQA v1 rqa vss rppd w=4u l=4.89u b=0 ps=0.18u $ two units, Rq of two thirds of R1
+XRQB rqa in vss rppd w=4u l=4.89u b=0 ps=0.18u
 XC1 v1 in t3 t2 t1 t0 vss trim_bank
-XW1 x1 vss cparasitic c=20f
-XW2 v1 vss cparasitic c=30f
 .ends

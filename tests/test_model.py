@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import budget_model  # noqa: E402
 import filter_model  # noqa: E402
@@ -352,9 +353,11 @@ def test_filter_circuit_places_every_passive():
     circuit = model.filter_circuit(circuit_texts())
     assert circuit.nodes["x1"] == "xcore.xlossy.x1"
     assert circuit.nodes["z2"] == "v2"
-    roles = {element.path: (role, terminals) for element, role, terminals in circuit.passives}
-    assert roles["xcore.xlossy.xr1"] == ("r1", ("x1", "in"))
-    assert roles["xcore.xlossy.xrq"] == ("rq", ("z1", "in"))
+    roles = {network.path: (role, terminals) for network, role, terminals in circuit.passives}
+    assert roles["xcore.xlossy.xr1a"] == ("r1", ("x1", "in"))
+    assert roles["xcore.xlossy.xrqa"] == ("rq", ("z1", "in"))
+    units = {network.path: len(network.elements) for network, _, _ in circuit.passives}
+    assert units["xcore.xlossy.xr1a"] == 3 and units["xcore.xlossy.xrqa"] == 2
     assert roles["xcore.xlossy.xc1"] == ("c1", ("z1", "in"))
     assert roles["xcore.xintegrator.xc2"] == ("c2", ("z2",))
     assert roles["xw1"] == (None, ("in",))
@@ -371,19 +374,19 @@ def passive_record(circuit, codes, values):
     lines, columns = model.passive_benches(circuit, codes)
     omega = 2 * math.pi * model.READ_HZ
     vectors = {}
-    for index, (element, role, terminals) in enumerate(circuit.passives):
-        for code in codes if model.trimmed(element) else [None]:
+    for index, (network, role, terminals) in enumerate(circuit.passives):
+        for code in codes if model.trimmed(network) else [None]:
             admittance = values[role] if role else 1j * omega * 20e-15
             if callable(admittance):
                 admittance = admittance(code)
-            ports = model.signal_ports(element)
+            ports = model.signal_nets(network)
             for drive in range(len(ports)):
                 for row, port in enumerate(ports):
                     if len(ports) == 1:
                         current = admittance
                     else:
                         current = admittance if row == drive else -admittance
-                    vectors[f"i(vm{index}_{code}_{drive}_{port})"] = np.array([-current])
+                    vectors[f"i(vm{index}_{code}_{drive}_{row})"] = np.array([-current])
     return lines, measure.Record(np.array([model.READ_HZ]), vectors)
 
 
@@ -408,7 +411,7 @@ def test_passives_come_back_from_their_benches():
     assert passives.r2 == pytest.approx(1010.0)
     assert passives.c1 == pytest.approx(12.8e-12)
     assert passives.c2 == pytest.approx(13.3e-12)
-    assert passives.c_x1 == pytest.approx(20e-15)
+    assert passives.c_x1 == 0
     assert passives.c_in == pytest.approx(20e-15)
 
 
@@ -511,3 +514,26 @@ def test_missing_or_dependent_bench_fails():
         record.vectors[f"v(xpos_z.{name})"] = record.vectors[f"v(xpos_y.{name})"]
     with pytest.raises(ModelError):
         model.pin_admittance("pos", record, 1.0)
+
+
+# passive networks
+def unit(path, nets, cell="rppd"):
+    return model.Element(cell, path, nets, ["w=4u", "l=4.89u"])
+
+
+def test_series_units_form_one_network_in_any_order():
+    names = {"x1": "x1", "in": "in"}
+    chain = [unit("xr1a", ["x1", "a", "vss"]), unit("xr1b", ["a", "b", "vss"]), unit("xr1c", ["b", "in", "vss"])]
+    for elements in (chain, chain[::-1], [chain[1], chain[0], chain[2]]):
+        networks = model.passive_networks(elements, names)
+        assert len(networks) == 1
+        assert sorted(model.signal_nets(networks[0])) == ["in", "x1"]
+        assert len(networks[0].elements) == 3
+
+
+def test_open_or_mixed_inner_net_fails():
+    names = {"x1": "x1", "in": "in"}
+    with pytest.raises(ModelError):
+        model.passive_networks([unit("xr1a", ["x1", "a", "vss"]), unit("xr1b", ["b", "in", "vss"])], names)
+    with pytest.raises(ModelError):
+        model.passive_networks([unit("xr1a", ["x1", "a", "vss"]), unit("xw", ["a", "vss"], "cparasitic")], names)

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-import budget_model
-import filter_model
-import lowpass
-import measure
-import model
-from filter_model import Filter
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import budget_model  # noqa: E402
+import filter_model  # noqa: E402
+import lowpass  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+from filter_model import Filter  # noqa: E402
 
 # parameters that move together, substituted one group at a time
 GROUPS = {

@@ -1,9 +1,12 @@
 import math
+import sys
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-import measure
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15

@@ -1,15 +1,17 @@
 import math
 import re
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-import budget_model
-import filter_model
-import lowpass
-import measure
-from filter_model import Conveyor, ConveyorNoise, Filter, ModelError, Passives
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import budget_model  # noqa: E402
+import filter_model  # noqa: E402
+import lowpass  # noqa: E402
+import measure  # noqa: E402
+from filter_model import Conveyor, ConveyorNoise, Filter, ModelError, Passives  # noqa: E402
 
 ROOT = lowpass.ROOT
 
@@ -51,6 +53,13 @@ class Element(NamedTuple):
     settings: list[str]
 
 
+class Network(NamedTuple):
+    cell: str
+    path: str
+    nets: list[str]
+    elements: list[Element]
+
+
 class Circuit(NamedTuple):
     nodes: dict[str, str]
     passives: list[tuple[Element, str | None, tuple[str, ...]]]
@@ -85,7 +94,7 @@ def insert(text, marker, lines):
 
 
 def compose(name):
-    title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    title, _, body = (ROOT / "model" / f"{name}.sp").read_text().partition("\n")
     netlist = lowpass.environment("SIGNOFF_NETLIST")
     return f"{title}\n{lowpass.header()}\n.include {netlist}\n{lowpass.expand(body)}"
 
@@ -162,21 +171,18 @@ def filter_circuit(subcircuits):
         if found != expected:
             raise ModelError(f"{pin} sits on {found}, not on {expected}")
 
-    # every passive between model nodes, ground and the trim pins
+    # every passive network between model nodes, ground and the trim pins
     names = {net: node for node, net in nodes.items()}
     placed = []
-    for element in elements:
-        if element.cell in CONVEYOR_CELLS:
-            continue
-        signal = [net for net in element.nets if net != GROUND and net not in TRIM_PINS]
-        unknown = [net for net in signal if net not in names]
-        if unknown or not 1 <= len(signal) <= 2 or len(set(signal)) != len(signal):
-            raise ModelError(f"{element.path} ({element.cell}) on {element.nets} has no place in the model")
+    for network in passive_networks([element for element in elements if element.cell not in CONVEYOR_CELLS], names):
+        signal = signal_nets(network)
+        if not 1 <= len(signal) <= 2:
+            raise ModelError(f"{network.path} ({network.cell}) on {network.nets} has no place in the model")
         terminals = tuple(names[net] for net in signal)
-        role = ROLES.get((element.cell, frozenset(terminals)))
-        if role is None and not (element.cell == "cparasitic" and len(terminals) == 1):
-            raise ModelError(f"{element.path} ({element.cell}) between {terminals} has no place in the model")
-        placed.append((element, role, terminals))
+        role = ROLES.get((network.cell, frozenset(terminals)))
+        if role is None and not (network.cell == "cparasitic" and len(terminals) == 1):
+            raise ModelError(f"{network.path} ({network.cell}) between {terminals} has no place in the model")
+        placed.append((network, role, terminals))
 
     roles = [role for _, role, _ in placed if role]
     if sorted(roles) != sorted(set(ROLES.values())):
@@ -184,12 +190,44 @@ def filter_circuit(subcircuits):
     return Circuit(nodes, placed)
 
 
-def trimmed(element):
-    return any(net in TRIM_PINS for net in element.nets)
+def outer(net, names):
+    return net in names or net == GROUND or net in TRIM_PINS
 
 
-def signal_ports(element):
-    return [port for port, net in enumerate(element.nets) if net != GROUND and net not in TRIM_PINS]
+def passive_networks(elements, names):
+    """Passives joined through nets that are no model node, such as the units of a resistor, as one network each."""
+    groups = []
+    for element in elements:
+        inner = {net for net in element.nets if not outer(net, names)}
+        joined = [group for group in groups if inner & group[1]]
+        merged = ([element], set(inner))
+        for group in joined:
+            groups.remove(group)
+            merged = (group[0] + merged[0], group[1] | merged[1])
+        groups.append(merged)
+
+    networks = []
+    for members, inner in sorted(groups, key=lambda group: elements.index(group[0][0])):
+        members.sort(key=elements.index)
+        kinds = {element.cell for element in members}
+        if len(kinds) != 1:
+            raise ModelError(f"{members[0].path} joins {sorted(kinds)} through an inner net")
+        for net in inner:
+            if sum(element.nets.count(net) for element in members) < 2:
+                raise ModelError(f"{members[0].path} ({members[0].cell}) leaves {net} open")
+        nets = []
+        for element in members:
+            nets += [net for net in element.nets if outer(net, names) and net not in nets]
+        networks.append(Network(members[0].cell, members[0].path, nets, members))
+    return networks
+
+
+def trimmed(network):
+    return any(net in TRIM_PINS for net in network.nets)
+
+
+def signal_nets(network):
+    return [net for net in network.nets if net != GROUND and net not in TRIM_PINS]
 
 
 def passive_benches(circuit, codes):
@@ -199,24 +237,28 @@ def passive_benches(circuit, codes):
             level = (code >> (len(TRIM_PINS) - 1 - bit)) & 1
             lines.append(f"v{pin}_{code} {pin}_{code} 0 {{vdd*{level}}}")
 
-    # one bench for each passive, code and driven pin
+    # one bench for each passive network, code and driven net
     columns = []
-    for index, (element, _, _) in enumerate(circuit.passives):
-        ports = signal_ports(element)
-        for code in codes if trimmed(element) else [None]:
-            for drive, driven in enumerate(ports):
+    for index, (network, _, _) in enumerate(circuit.passives):
+        signal = signal_nets(network)
+        for code in codes if trimmed(network) else [None]:
+            for drive in range(len(signal)):
                 tag = f"{index}_{code}_{drive}"
-                nodes = []
-                for port, net in enumerate(element.nets):
+
+                def node(net):
                     if net == GROUND:
-                        nodes.append("0")
-                    elif net in TRIM_PINS:
-                        nodes.append(f"{net}_{code}")
-                    else:
-                        nodes.append(f"p{tag}_{port}")
-                lines.append(f"x{tag} {' '.join(nodes)} {element.cell} {' '.join(element.settings)}")
-                for port in ports:
-                    lines.append(f"vm{tag}_{port} p{tag}_{port} 0 dc {{vin_dc}} ac {int(port == driven)}")
+                        return "0"
+                    if net in TRIM_PINS:
+                        return f"{net}_{code}"
+                    if net in signal:
+                        return f"p{tag}_{signal.index(net)}"
+                    return f"n{tag}_{re.sub(r'[^a-z0-9_]', '_', net)}"
+
+                for unit, element in enumerate(network.elements):
+                    nodes = " ".join(node(net) for net in element.nets)
+                    lines.append(f"x{tag}_{unit} {nodes} {element.cell} {' '.join(element.settings)}")
+                for port in range(len(signal)):
+                    lines.append(f"vm{tag}_{port} p{tag}_{port} 0 dc {{vin_dc}} ac {int(port == drive)}")
                     columns.append(f"i(vm{tag}_{port})")
     return lines, columns
 
@@ -225,20 +267,20 @@ def passive_admittances(circuit, codes, record):
     if record.scale.size != 1:
         raise ModelError(f"the passives are read at one frequency, not {record.scale.size}")
     found = {}
-    for index, (element, _, _) in enumerate(circuit.passives):
-        ports = signal_ports(element)
-        for code in codes if trimmed(element) else [None]:
+    for index, (network, _, _) in enumerate(circuit.passives):
+        ports = signal_nets(network)
+        for code in codes if trimmed(network) else [None]:
             matrix = np.zeros((len(ports), len(ports)), dtype=complex)
             for drive in range(len(ports)):
                 for row, port in enumerate(ports):
-                    column = f"i(vm{index}_{code}_{drive}_{port})"
+                    column = f"i(vm{index}_{code}_{drive}_{row})"
                     if column not in record.vectors:
                         raise ModelError(f"no current {column}")
                     matrix[row, drive] = -record.vectors[column][0]
 
             # the switches are transistors, so a bank is reciprocal only to a few parts in a million
             if len(ports) == 2 and abs(matrix[0, 1] - matrix[1, 0]) > 1e-4 * abs(matrix[0, 1]):
-                raise ModelError(f"{element.path} is not reciprocal: {matrix[0, 1]} against {matrix[1, 0]}")
+                raise ModelError(f"{network.path} is not reciprocal: {matrix[0, 1]} against {matrix[1, 0]}")
             found[(index, code)] = matrix
     return float(record.scale[0]), found
 
@@ -246,8 +288,8 @@ def passive_admittances(circuit, codes, record):
 def passives_at(circuit, admittances, frequency, code, r_source, c_load):
     omega = 2 * np.pi * frequency
     values = dict.fromkeys(SHUNTS.values(), 0.0)
-    for index, (element, role, terminals) in enumerate(circuit.passives):
-        matrix = admittances[(index, code if trimmed(element) else None)]
+    for index, (network, role, terminals) in enumerate(circuit.passives):
+        matrix = admittances[(index, code if trimmed(network) else None)]
 
         # a one-port is a capacitance to vss, a two-port a series element with
         # a shunt capacitance at each end
@@ -264,7 +306,7 @@ def passives_at(circuit, admittances, frequency, code, r_source, c_load):
             values[SHUNTS[node]] += (matrix[port, port] - series).imag / omega
         if role.startswith("r"):
             if not series.real > 0:
-                raise ModelError(f"{element.path} has a conductance of {series.real}")
+                raise ModelError(f"{network.path} has a conductance of {series.real}")
             values[role] = 1 / series.real
         else:
             values[role] = series.imag / omega
