@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step
+.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr
 
 all: typical
 
@@ -86,11 +86,25 @@ step: | build
 	@signoff sim $(MAIN) step --corner tt,slow_cold,fast_hot -j 3 --out build/step > build/step.log 2>&1; \
 	status=$$?; grep -h 'settle' build/step/spec/step/*/command.log; grep -E 'rror|failed' build/step.log; exit $$status
 
+# supply rejection with the chosen code at the three corners, printed and not judged
+psrr: | build
+	@signoff sim $(MAIN) psrr --corner tt,slow_cold,fast_hot -j 2 --out build/psrr > build/psrr.log 2>&1; \
+	status=$$?; for corner in tt slow_cold fast_hot; do echo "$$corner:"; cat build/psrr/spec/psrr/$$corner/command.log; done; \
+	grep -E 'rror|failed' build/psrr.log; exit $$status
+
 # the model's share of each conveyor parameter in fc's supply spread, and in its mismatch spread at tt
 breakdown: | build
 	@signoff sim $(MAIN) breakdown --corner tt,slow_cold,fast_hot -j 3 --out build/breakdown > build/breakdown.log 2>&1; \
 	status=$$?; for log in build/breakdown/spec/breakdown/*/command.log; do echo "$$log"; cat "$$log"; done; \
 	grep -E 'rror|failed' build/breakdown.log; exit $$status
+
+# the model's 16-code sweeps and THD against amplitude and frequency at the three corners, recorded
+model-records: | build
+	@signoff sim $(MAIN) model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model_records > build/model_records.log 2>&1; \
+	status=$$?; grep -E '^row |rror' build/model_records.log; \
+	$(PYTHON) model/records.py build/model_records/spec/model model/records.csv \
+		"make model-records (signoff sim model at tt, slow_cold and fast_hot), commit $$(git rev-parse --short HEAD)" || status=1; \
+	grep -h 'missed' model/records.csv; exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

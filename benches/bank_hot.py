@@ -116,7 +116,7 @@ def currents(bank, bits, values, voltages):
 def figures():
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
     bits = bank_bits(budget_model.read_subcircuits(netlist))
-    log = lowpass.ngspice(fill(lowpass.deck("bank_hot", 0), bits), "bank_hot")
+    log = lowpass.ngspice(fill(lowpass.deck("bank_hot", 0, schematic=True), bits), "bank_hot")
     supplies = sorted(set(re.findall(r"^bank_vdd = (\S+)", log, flags=re.M)))
     print(f"point at {lowpass.analysis_temperatures(log)} C and {supplies} V")
 

@@ -74,6 +74,8 @@ def logical_lines(text):
 
 
 def read_subcircuits(*texts):
+    # the netlist may repeat a cell that another cell pulls in; ngspice keeps the
+    # first copy, so a repeat must be the same
     subcircuits = {}
     current = None
     for text in texts:
@@ -81,20 +83,21 @@ def read_subcircuits(*texts):
             words = line.split()
             if words[0] == ".subckt":
                 if current is not None:
-                    raise BudgetError(f"subcircuit {current} has no .ends")
-                current = words[1]
-                if current in subcircuits:
-                    raise BudgetError(f"subcircuit {current} is defined twice")
+                    raise BudgetError(f"subcircuit {current[0]} has no .ends")
                 ports = [word for word in words[2:] if "=" not in word]
-                subcircuits[current] = Subcircuit(ports, [])
+                current = (words[1], Subcircuit(ports, []))
             elif words[0] == ".ends":
                 if current is None:
                     raise BudgetError(".ends outside a subcircuit")
+                name, found = current
+                if name in subcircuits and subcircuits[name] != found:
+                    raise BudgetError(f"subcircuit {name} is defined twice, differently")
+                subcircuits.setdefault(name, found)
                 current = None
             elif current is not None and not words[0].startswith("."):
-                subcircuits[current].elements.append(words)
+                current[1].elements.append(words)
     if current is not None:
-        raise BudgetError(f"subcircuit {current} has no .ends")
+        raise BudgetError(f"subcircuit {current[0]} has no .ends")
     return subcircuits
 
 

@@ -1,8 +1,5 @@
 * source impedance, load, trim pins and the filter
 .include $ROOT/benches/levels.inc
-.include $ROOT/circuits/integrator_lossy.spice
-.include $ROOT/circuits/integrator.spice
-.include $ROOT/circuits/filter_core.spice
 .include $ROOT/circuits/conveyor_lowpass.spice
 
 rsource source in {rsource}

@@ -12,6 +12,7 @@ CODES = 16
 TARGET_HZ = 10.15e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
+SCHEMATIC_LEVELS = ("integrator_lossy", "integrator", "filter_core", "conveyor_lowpass")
 
 
 class BenchError(RuntimeError):
@@ -52,10 +53,30 @@ def expand(text):
     return "\n".join(lines)
 
 
-def deck(name, code, temp=None, vdd=None, nominal=False, **parameters):
+def schematic_core():
+    """The core's schematic under its own name, for benches that probe its devices by name."""
+    texts = [(ROOT / "circuits" / f"{level}.spice").read_text() for level in SCHEMATIC_LEVELS]
+    text = "\n".join(texts)
+    text, count = re.subn(r"^(\.subckt\s+)filter_core\b", r"\1filter_core_schematic", text, flags=re.M | re.I)
+    text, placed = re.subn(r"^(Xcore\s.*\s)filter_core\s*$", r"\1filter_core_schematic", text, flags=re.M | re.I)
+    text, top = re.subn(r"^(\.subckt\s+)conveyor_lowpass\b", r"\1conveyor_lowpass_schematic", text, flags=re.M | re.I)
+    if (count, placed, top) != (1, 1, 1):
+        raise BenchError("the schematic levels have no single filter_core, Xcore and conveyor_lowpass")
+    return text
+
+
+def deck(name, code, temp=None, vdd=None, nominal=False, schematic=False, **parameters):
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = body.partition("\n")
     body = expand(body)
+
+    # the drawn core's device names are the extraction's, so such benches run the schematic
+    if schematic:
+        body, count = re.subn(r"^(Xdut\s.*\s)conveyor_lowpass\s*$", r"\1conveyor_lowpass_schematic", body,
+                              flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"{name}.sp has no single Xdut of conveyor_lowpass")
+        body = schematic_core() + "\n" + body
     for key, value in {"code": code, **parameters}.items():
         body, count = re.subn(rf"^\.param {key}=\S+", f".param {key}={value}", body, flags=re.M)
         if count != 1:

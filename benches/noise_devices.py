@@ -37,11 +37,11 @@ def figures():
     folder = Path(lowpass.environment("SIGNOFF_DIR"))
 
     # the noise row's own deck
-    lowpass.ngspice(lowpass.deck("noise", code), "noise")
+    lowpass.ngspice(lowpass.deck("noise", code, schematic=True), "noise")
     spectrum = lowpass.record("noise.txt", ["onoise_spectrum"])
     row = measure.integrate_noise(spectrum.scale, abs(spectrum.vectors["onoise_spectrum"]), *BAND_HZ)
 
-    lowpass.ngspice(lowpass.deck("noise_devices", code), "noise_devices")
+    lowpass.ngspice(lowpass.deck("noise_devices", code, schematic=True), "noise_devices")
     plot = measure.read_ascii_raw(folder / "noise_devices.raw")
     contributions = measure.device_noise(plot, *BAND_HZ)
     total = measure.spectrum_noise(plot, *BAND_HZ)

@@ -17,7 +17,11 @@ CONVEYORS = {
     "buffer": ("ccii_buffer", "xdut.xbuffer", "out", "xdut.v2"),
 }
 PORTS = {"pos": ("y", "x", "z"), "neg": ("y", "x", "z"), "buffer": ("y", "x")}
-RESISTORS = {"r1": "xdut.xcore.xlossy.xr1", "r2": "xdut.xcore.xintegrator.xr2", "rq": "xdut.xcore.xlossy.xrq"}
+RESISTORS = {
+    "r1": ("xdut.xcore.xlossy.xr1a", "xdut.xcore.xlossy.xr1b", "xdut.xcore.xlossy.xr1c"),
+    "r2": ("xdut.xcore.xintegrator.xr2a", "xdut.xcore.xintegrator.xr2b", "xdut.xcore.xintegrator.xr2c"),
+    "rq": ("xdut.xcore.xlossy.xrqa", "xdut.xcore.xlossy.xrqb"),
+}
 
 # PSP reports a pmos device's terminal currents with the nmos sign
 MOS_SIGNS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1, "sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
@@ -61,7 +65,7 @@ def vector_names(currents):
     names = ["v(in)", "v(out)"]
     for _, _, x, y in CONVEYORS.values():
         names += [f"v({x})", f"v({y})"]
-    names += [f"@n.{path}.nr1[r_dc]" for path in RESISTORS.values()]
+    names += [f"@n.{path}.nr1[r_dc]" for units in RESISTORS.values() for path in units]
     names += [vector for pairs in currents.values() for vector, _ in pairs]
     return list(dict.fromkeys(names))
 
@@ -84,7 +88,7 @@ def breakdown(record, currents):
     def drawn(conveyor, port):
         return sum(sign * mean(vector) for vector, sign in currents[conveyor, port])
 
-    resistance = {key: mean(f"@n.{path}.nr1[r_dc]") for key, path in RESISTORS.items()}
+    resistance = {key: sum(mean(f"@n.{path}.nr1[r_dc]") for path in units) for key, units in RESISTORS.items()}
     errors = {
         "xy_offset": {conveyor: mean(f"v({x})") - mean(f"v({y})") for conveyor, (_, _, x, y) in CONVEYORS.items()},
         "z_error": {
@@ -104,8 +108,8 @@ def breakdown(record, currents):
 
 
 def run(code, currents, nominal):
-    label = "offset_nominal" if nominal else "offset"
-    text = add_vectors(lowpass.deck("offset", code, nominal=nominal), vector_names(currents))
+    label = "offset_nominal" if nominal else "offset_schematic"
+    text = add_vectors(lowpass.deck("offset", code, nominal=nominal, schematic=True), vector_names(currents))
     lowpass.ngspice(text, label)
     folder = Path(lowpass.environment("SIGNOFF_DIR"))
     os.replace(folder / RECORD, folder / f"{label}.txt")
@@ -132,7 +136,14 @@ def figures():
     currents = probes(budget_model.read_subcircuits(netlist))
     code, _ = lowpass.search_code()
     lowpass.report("code", code)
-    report("", *run(code, currents, nominal=False))
+
+    # the offset of the filter as drawn, then its breakdown on the schematic
+    text = add_vectors(lowpass.deck("offset", code), ["v(in)", "v(out)"])
+    lowpass.ngspice(text, "offset")
+    record = lowpass.record(RECORD, ["v(in)", "v(out)"])
+    offset = measure.window_mean(record.scale, record.vectors["v(out)"] - record.vectors["v(in)"], *WINDOW_S)
+    lowpass.report("offset_mv", offset * 1e3)
+    report("_schematic", *run(code, currents, nominal=False))
     report("_nominal", *run(code, currents, nominal=True))
 
 

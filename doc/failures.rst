@@ -466,3 +466,20 @@ at 1.669, with almost nothing to spare, and misses the 55 Ohm row (9.268 MHz at
 -40 C and 1.08 V). The miss is listed in signoff/pending. It has the same
 cause as the 55 Ohm miss at tt: the spread over supply and temperature leaves
 no room beside the trim step.
+
+Binary bank of equal MIM units
+------------------------------
+
+For the drawn core every bank capacitor became a unit of one MIM array, first
+with binary bits of 1, 2, 4 and 8 units (signoff sim fc at the three corners,
+without mismatch). With 22 fixed units of 16 um the largest trim step was
+4.86 % at slow (limit 4.5 %). With 24 fixed units of 15.3 um the span fell to
+1.664 at fast (limit 1.6667). For a binary bank the span less one is fifteen
+times the first step, so the two rows leave almost no window. Weighting the
+bits as 1, 2.043, 4.174 and 8.527 of the least bit makes every code step about
+the same fraction of the total, which adds span for the same step. Each bit
+keeps its own unit (sides 15.19, 15.35, 15.52 and 15.68 um), so units of one
+bit still match. With 24 fixed units the step was 4.56 % at slow. With 25
+fixed units the span is 1.705, 1.715 and 1.676 and the step 4.30, 4.40 and
+4.09 % at tt, slow and fast, which is kept (design/trim_bank.py writes the
+bank).

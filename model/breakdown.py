@@ -89,7 +89,7 @@ def figures():
     lowpass.report("code", code)
     text = lowpass.deck("fc", code)
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
-    circuit = model.filter_circuit(budget_model.read_subcircuits(netlist, text))
+    circuit = model.filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), model.SCHEMATIC_CELL)
     loads = model.parameter(levels, "rsource"), model.parameter(levels, "cload")
     passives = {vdd: passives_at(circuit, code, loads, vdd) for vdd in (None, 1.08, 1.32)}
 

@@ -19,11 +19,13 @@ ROOT = lowpass.ROOT
 READ_HZ = 10e6
 
 THD_HZ = 1e6
-AMPLITUDES_VPP = (0.05, 0.1, 0.2, 0.3)
+AMPLITUDES_VPP = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
+THD_FREQUENCIES_HZ = (0.5e6, 1e6, 2e6, 3e6, 5e6, 7e6, 10e6)
 SWEEP_STEP = 2e-3
 NOISE_BAND_HZ = (100e3, 20e6)
 
 FILTER_CELL = "conveyor_lowpass"
+SCHEMATIC_CELL = "conveyor_lowpass_schematic"
 CONVEYOR_CELLS = {"ccii_pos": "pos", "ccii_neg": "neg", "ccii_buffer": "buffer"}
 PASSIVE_CELLS = {"rppd", "cparasitic", "trim_bank"}
 BIAS_CELLS = {"bias_tree"}
@@ -99,11 +101,11 @@ def compose(name):
     return f"{title}\n{lowpass.header()}\n.include {netlist}\n{lowpass.expand(body)}"
 
 
-def filter_elements(subcircuits):
-    if FILTER_CELL not in subcircuits:
-        raise ModelError(f"no subcircuit {FILTER_CELL}")
-    ports = subcircuits[FILTER_CELL].ports
-    return list(_walk(subcircuits, FILTER_CELL, "", {port: port for port in ports}))
+def filter_elements(subcircuits, top=FILTER_CELL):
+    if top not in subcircuits:
+        raise ModelError(f"no subcircuit {top}")
+    ports = subcircuits[top].ports
+    return list(_walk(subcircuits, top, "", {port: port for port in ports}))
 
 
 def _walk(subcircuits, cell, path, nets):
@@ -133,8 +135,8 @@ def _walk(subcircuits, cell, path, nets):
             raise ModelError(f"{instance} is a {inner}, which the model has no place for")
 
 
-def filter_circuit(subcircuits):
-    elements = filter_elements(subcircuits)
+def filter_circuit(subcircuits, top=FILTER_CELL):
+    elements = filter_elements(subcircuits, top)
 
     # model nodes from the conveyors' pins
     pins = {}
@@ -146,9 +148,9 @@ def filter_circuit(subcircuits):
             pins[name] = dict(zip(subcircuits[element.cell].ports, element.nets))
     if set(pins) != set(CONVEYOR_CELLS.values()):
         raise ModelError(f"the filter holds conveyors {sorted(pins)}")
-    ports = subcircuits[FILTER_CELL].ports
+    ports = subcircuits[top].ports
     if "in" not in ports or "out" not in ports:
-        raise ModelError(f"{FILTER_CELL} has no in or out port")
+        raise ModelError(f"{top} has no in or out port")
     nodes = {
         "in": "in",
         "out": "out",
@@ -491,7 +493,7 @@ def figures():
 
     # passives from the netlist, measured at every code
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
-    circuit = filter_circuit(budget_model.read_subcircuits(netlist, text))
+    circuit = filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), SCHEMATIC_CELL)
     codes = list(range(lowpass.CODES))
     passives = run_passives(circuit, codes, parameter(levels, "rsource"), parameter(levels, "cload"))
 
@@ -516,15 +518,20 @@ def figures():
     lowpass.report("gain_1mhz_model_db", modelled.gain_at_frequency_db)
     lowpass.report("gain_1mhz_transistor_db", transistors.gain_at_frequency_db)
     lowpass.report("peaking_model_db", modelled.peaking_db)
-    for index, each in enumerate(models):
-        fc = filter_model.response_figures(each, frequency).f3db_hz
+    sweep = [filter_model.response_figures(each, frequency).f3db_hz for each in models]
+    for index, fc in enumerate(sweep):
         lowpass.report(f"fc_model_code{index:02d}_mhz", fc / 1e6)
+    lowpass.report("trim_span", sweep[0] / sweep[-1])
 
-    # linearity
+    # linearity; a point of the records that the model cannot reach is printed as missed
     lowpass.report("thd_db", filter_model.thd_db(model, THD_HZ, amplitude, sweeps, centre))
-    for peak_to_peak in AMPLITUDES_VPP:
-        value = filter_model.thd_db(model, THD_HZ, peak_to_peak / 2, sweeps, centre)
-        lowpass.report(f"thd_{round(peak_to_peak * 1e3):03d}mvpp_db", value)
+    points = [(f"thd_{round(vpp * 1e3):03d}mvpp_db", THD_HZ, vpp / 2) for vpp in AMPLITUDES_VPP]
+    points += [(f"thd_{round(hz / 1e3):05d}khz_db", hz, amplitude) for hz in THD_FREQUENCIES_HZ]
+    for name, frequency_hz, peak in points:
+        try:
+            lowpass.report(name, filter_model.thd_db(model, frequency_hz, peak, sweeps, centre))
+        except ModelError as error:
+            print(f"record {name} missed: {error}")
 
     # noise
     density = filter_model.output_noise(model, noise_frequency, noise, temperature)

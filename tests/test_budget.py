@@ -485,3 +485,10 @@ def test_chapter_epsilon_hand_value():
     del devices["xt8"]
     with pytest.raises(BudgetError):
         budget_model.chapter_figures(devices, 0.5)
+
+
+def test_a_repeated_cell_must_be_the_same():
+    cell = ".subckt one a b\nr1 a b 1k\n.ends\n"
+    assert budget_model.read_subcircuits(cell, cell)["one"].elements == [["r1", "a", "b", "1k"]]
+    with pytest.raises(BudgetError):
+        budget_model.read_subcircuits(cell, cell.replace("1k", "2k"))

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -102,3 +103,24 @@ def test_nominal_header_drops_mismatch(signoff_files, monkeypatch):
 def test_search_deck_is_nominal(signoff_files):
     (signoff_files / "header.spice").write_text(MISMATCH_HEADER)
     assert "_mismatch" not in lowpass.deck("search", 0, 27, 1.2, nominal=True)
+
+
+# schematic copy of the core
+def test_schematic_core_renames_the_core_and_its_top():
+    text = lowpass.schematic_core()
+    assert ".subckt filter_core_schematic " in text
+    assert ".subckt conveyor_lowpass_schematic " in text
+    assert re.search(r"^Xcore .* filter_core_schematic$", text, flags=re.M)
+    assert not re.search(r"^\.subckt filter_core ", text, flags=re.M)
+
+
+def test_schematic_core_without_its_core_instance_fails(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    for level in lowpass.SCHEMATIC_LEVELS:
+        source = (lowpass.ROOT / "circuits" / f"{level}.spice").read_text()
+        if level == "conveyor_lowpass":
+            source = source.replace("Xcore", "Xother")
+        (tmp_path / "circuits" / f"{level}.spice").write_text(source)
+    monkeypatch.setattr(lowpass, "ROOT", tmp_path)
+    with pytest.raises(lowpass.BenchError):
+        lowpass.schematic_core()

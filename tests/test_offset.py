@@ -183,7 +183,7 @@ def test_breakdown_that_does_not_add_up_fails():
 
 def test_breakdown_without_a_vector_fails():
     record, currents = read_record("offset_record.txt")
-    del record.vectors["@n.xdut.xcore.xlossy.xrq.nr1[r_dc]"]
+    del record.vectors["@n.xdut.xcore.xlossy.xrqb.nr1[r_dc]"]
     with pytest.raises(MeasurementError):
         offset.breakdown(record, currents)
 
