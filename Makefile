@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr
+.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr layout
 
 all: typical
 
@@ -15,7 +15,7 @@ typical: | build
 		grep '^row ' build/typical_$$bench.log; \
 	done
 
-test: unit sizes signoff
+test: unit sizes layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -105,6 +105,12 @@ model-records: | build
 	$(PYTHON) model/records.py build/model_records/spec/model model/records.csv \
 		"make model-records (signoff sim model at tt, slow_cold and fast_hot), commit $$(git rev-parse --short HEAD)" || status=1; \
 	grep -h 'missed' model/records.csv; exit $$status
+
+# the drawn filter core, with the project's own latch-up and wide-metal checks
+layout: | build
+	$(PYTHON) layout/filter_core.py build/layout/filter_core.gds
+	$(PYTHON) layout/check_latchup.py build/layout/filter_core.gds
+	$(PYTHON) layout/check_wide_metal.py build/layout/filter_core.gds
 
 plots:
 	$(PYTHON) doc/plots.py

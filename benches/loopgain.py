@@ -123,7 +123,7 @@ def figures():
     # the deck takes the probed copy in place of the cells
     cells = folder / "loopgain_cells.spice"
     cells.write_text(probed_netlist(Path(netlist).read_text()))
-    text = lowpass.deck("loopgain", code)
+    text = lowpass.deck("loopgain", code, wires=True)
     include = f".include {netlist}\n"
     if text.count(include) != 1:
         raise lowpass.BenchError("the loopgain deck does not include the cells once")

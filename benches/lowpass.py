@@ -13,6 +13,7 @@ TARGET_HZ = 10.15e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 SCHEMATIC_LEVELS = ("integrator_lossy", "integrator", "filter_core", "conveyor_lowpass")
+QUIET_NETS = {"vss", "vdd", "0"}
 
 
 class BenchError(RuntimeError):
@@ -53,10 +54,55 @@ def expand(text):
     return "\n".join(lines)
 
 
+def extracted_loads():
+    """Wire capacitance of each net of the extracted core, every coupling counted as a load to ground.
+
+    An empty answer means that the netlist holds the core's schematic."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    core = re.search(r"^\.subckt\s+filter_core\s.*?^\.ends", text, flags=re.M | re.S | re.I)
+    if core is None:
+        raise BenchError("the netlist has no filter_core")
+    body = core.group(0)
+    if re.search(r"^x\S*\s.*\sintegrator(_lossy)?\s*$", body, flags=re.M | re.I):
+        return {}
+    loads = {}
+    for line in re.findall(r"^c.*$", body, flags=re.M | re.I):
+        words = line.split()
+        try:
+            farads = float(words[3])
+        except (IndexError, ValueError) as error:
+            raise BenchError(f"cannot read the capacitor {line!r} of the extracted core") from error
+        if len(words) != 4 or not farads >= 0:
+            raise BenchError(f"cannot read the capacitor {line!r} of the extracted core")
+        for net in words[1:3]:
+            if net.lower() not in QUIET_NETS:
+                loads[net.lower()] = loads.get(net.lower(), 0.0) + farads
+    return loads
+
+
+def load_lines(loads, prefix="", target=""):
+    """Capacitors that put the extracted loads of the nets under prefix on the same nets of a schematic copy."""
+    lines = []
+    for net, farads in sorted(loads.items()):
+        if net.startswith(prefix):
+            # the circuits' own net names hold no underscore, so each one joins two levels
+            local = net[len(prefix):].replace("_", ".")
+            node = f"{target}.{local}" if target else local
+            lines.append(f"cwire{len(lines)}_{re.sub(r'[^a-z0-9]', '', target)} {node} 0 {farads:.6g}")
+    return lines
+
+
 def schematic_core():
-    """The core's schematic under its own name, for benches that probe its devices by name."""
+    """The core's schematic under its own name, for benches that probe its devices by name.
+
+    It carries the extraction's wire loads where the netlist holds the drawn core."""
     texts = [(ROOT / "circuits" / f"{level}.spice").read_text() for level in SCHEMATIC_LEVELS]
     text = "\n".join(texts)
+    loads = "\n".join(load_lines(extracted_loads()))
+    text, count = re.subn(r"^(\.subckt\s+filter_core\s.*?)^(\.ends)", lambda found: f"{found.group(1)}{loads}\n{found.group(2)}",
+                          text, count=1, flags=re.M | re.S | re.I)
+    if count != 1:
+        raise BenchError("the schematic levels have no filter_core")
     text, count = re.subn(r"^(\.subckt\s+)filter_core\b", r"\1filter_core_schematic", text, flags=re.M | re.I)
     text, placed = re.subn(r"^(Xcore\s.*\s)filter_core\s*$", r"\1filter_core_schematic", text, flags=re.M | re.I)
     text, top = re.subn(r"^(\.subckt\s+)conveyor_lowpass\b", r"\1conveyor_lowpass_schematic", text, flags=re.M | re.I)
@@ -65,10 +111,18 @@ def schematic_core():
     return text
 
 
-def deck(name, code, temp=None, vdd=None, nominal=False, schematic=False, **parameters):
+def deck(name, code, temp=None, vdd=None, nominal=False, schematic=False, wires=False, **parameters):
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = body.partition("\n")
     body = expand(body)
+
+    # integrators opened from the filter carry the extraction's loads on their inner nets
+    if wires:
+        loads = extracted_loads()
+        lines = load_lines(loads, "xlossy_", "xlossy") + load_lines(loads, "xintegrator_", "xintegrator")
+        body, count = re.subn(r"^\.control$", lambda _: "\n".join(lines + [".control"]), body, count=1, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{name}.sp has no .control line")
 
     # the drawn core's device names are the extraction's, so such benches run the schematic
     if schematic:
@@ -125,9 +179,9 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_with_code(name, **parameters):
+def run_with_code(name, wires=False, **parameters):
     code, _ = search_code()
-    log = ngspice(deck(name, code, **parameters), name)
+    log = ngspice(deck(name, code, wires=wires, **parameters), name)
     report("code", code)
     return code, log
 

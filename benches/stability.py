@@ -29,7 +29,7 @@ def edge():
 
 def figures():
     rise = edge()
-    lowpass.run_with_code("stability", edge=f"{rise:.6g}")
+    lowpass.run_with_code("stability", wires=True, edge=f"{rise:.6g}")
     lowpass.report("edge_ns", rise * 1e9)
     wave = lowpass.record("stability.txt", list(NODES.values()))
     for name, node in NODES.items():

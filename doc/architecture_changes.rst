@@ -18,7 +18,7 @@ NMOS, 8 um NMOS sinks) and set ratios by finger count.
 Values and currents
 -------------------
 
-R1 and R2 are 1 kOhm and Rq is 0.68 kOhm (rppd, 4 um wide), and the trim bank
+R1 and R2 are 1 kOhm and Rq is 0.67 kOhm (rppd, 4 um wide), and the trim bank
 holds twice the capacitance of the architecture. The x side of both integrator
 conveyors runs at 160 uA. With the current per unit of capacitance held, the
 output noise of every current source and of the resistors falls by the square
@@ -90,12 +90,21 @@ corner lies inside 9.4 MHz to 10.6 MHz.
 Trim
 ----
 
-The bank keeps the binary code. The fixed MIM is 9.24 pF and the bits are
-0.374, 0.764, 1.558 and 3.125 pF (1.5 fF/um^2), weights of 1 : 2.04 : 4.17 :
-8.35. They were set from transistor-level fc(k) at the three process corners,
-because the conveyors' poles make the first steps smaller than the mean step.
-No phase-lead resistor is fitted. The code at 27 C and 1.2 V is 1 at slow, 6
-at typical and 12 at fast.
+The bank keeps the binary code, built for the drawn core from MIM units in one
+array. The fixed part is 25 units of 15.19 um (8.7 pF), and bit k is 2^k units
+of its own side (15.19, 15.35, 15.52 and 15.68 um), weights of 1 : 2.043 :
+4.174 : 8.527. Each bit exceeds twice the one below by the largest step, so
+the code steps are an even fraction of the total and the span reaches 1.68 or
+more with a largest step of 4.4 %. Units of one bit match each other, and the
+two banks share every unit size, so C1 and C2 track at every code.
+design/trim_bank.py writes the bank, and the layout reads the same counts and
+sides. No phase-lead resistor is fitted. The code at 27 C and 1.2 V is 2 at
+slow, 7 at typical and 13 at fast on the schematic.
+
+R1 and R2 are three units of one rppd strip (4 um by 4.89 um, 335 Ohm) and Rq
+is two, so the resistors match in one interdigitated row. Rq is therefore two
+thirds of R1 (0.683 before), which lowers Q by 2.4 % and moves fc by about
+-2.5 %, which the bank takes up.
 
 Bias
 ----

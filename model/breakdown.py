@@ -73,11 +73,13 @@ def at_point(run, vdd=None, nominal=False, seed=None):
 
 
 def blocks_at(code, centre, swing, vdd=None, nominal=False, seed=None):
-    return at_point(lambda: model.run_blocks(code, centre, swing)[0], vdd, nominal, seed)
+    wiring = lowpass.extracted_loads()
+    return at_point(lambda: model.run_blocks(code, centre, swing, wiring)[0], vdd, nominal, seed)
 
 
 def passives_at(circuit, code, loads, vdd=None):
-    return at_point(lambda: model.run_passives(circuit, [code], *loads)[0], vdd)
+    wiring = lowpass.extracted_loads()
+    return at_point(lambda: model.with_wiring(model.run_passives(circuit, [code], *loads)[0], wiring), vdd)
 
 
 def figures():
@@ -87,7 +89,6 @@ def figures():
 
     code, _ = lowpass.search_code()
     lowpass.report("code", code)
-    text = lowpass.deck("fc", code)
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
     circuit = model.filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), model.SCHEMATIC_CELL)
     loads = model.parameter(levels, "rsource"), model.parameter(levels, "cload")

@@ -40,6 +40,8 @@ ROLES = {
     ("trim_bank", frozenset({"z2"})): "c2",
 }
 SHUNTS = {"in": "c_in", "x1": "c_x1", "z1": "c_z1", "x2": "c_x2", "z2": "c_z2"}
+EXTRACTED_NETS = {"in": "in", "x1": "xlossy_x1", "z1": "v1", "x2": "xintegrator_x2", "z2": "v2"}
+CONVEYOR_NETS = {"pos": "xlossy_xconveyor_", "neg": "xintegrator_xconveyor_"}
 
 BLOCK_DECK = "budget_conveyors"
 DRIVES = {"pos": ("y", "x", "z"), "neg": ("y", "x", "z"), "buffer": ("y", "x")}
@@ -406,8 +408,24 @@ def conveyor_parameters(frequency, admittance):
     return Conveyor(**fields)
 
 
-def run_blocks(code, centre, swing):
+def with_wiring(passives, loads):
+    """The extraction's wire loads on the model's nodes, added to the schematic's passives."""
+    extra = {SHUNTS[node]: loads.get(net, 0.0) for node, net in EXTRACTED_NETS.items()}
+    return passives._replace(**{field: getattr(passives, field) + value for field, value in extra.items()})
+
+
+def block_wiring(loads):
+    # the drawn conveyors' inner nets, loaded in every block bench
+    lines = []
+    for conveyor, prefix in CONVEYOR_NETS.items():
+        for drive in DRIVES[conveyor]:
+            lines += lowpass.load_lines(loads, prefix, f"x{conveyor}_{drive}.xc")
+    return lines
+
+
+def run_blocks(code, centre, swing, loads):
     text = lowpass.deck(BLOCK_DECK, code)
+    text = insert(text, "\n.control", block_wiring(loads))
     ac = []
     for conveyor, drives in DRIVES.items():
         for drive in drives:
@@ -495,12 +513,14 @@ def figures():
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
     circuit = filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), SCHEMATIC_CELL)
     codes = list(range(lowpass.CODES))
+    loads = lowpass.extracted_loads()
     passives = run_passives(circuit, codes, parameter(levels, "rsource"), parameter(levels, "cload"))
+    passives = [with_wiring(each, loads) for each in passives]
 
     # conveyors in their in-circuit loads, and their noise; y swings a little
     # more than the source, so the sweep reaches a quarter past the largest swing
     swing = 1.25 * max(amplitude, max(AMPLITUDES_VPP) / 2)
-    conveyors, sweeps = run_blocks(code, centre, swing)
+    conveyors, sweeps = run_blocks(code, centre, swing, loads)
     noise_frequency, noise = run_noise()
 
     models = [Filter(passives[index], **conveyors) for index in codes]

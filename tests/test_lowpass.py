@@ -105,16 +105,71 @@ def test_search_deck_is_nominal(signoff_files):
     assert "_mismatch" not in lowpass.deck("search", 0, 27, 1.2, nominal=True)
 
 
-# schematic copy of the core
-def test_schematic_core_renames_the_core_and_its_top():
+# schematic copy of the core and the extraction's loads
+SCHEMATIC_CORE = """.subckt filter_core in v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss
+Xlossy in v1 v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss integrator_lossy
+Xintegrator in v1 v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss integrator
+.ends
+"""
+EXTRACTED_CORE = """* filter_core, extracted by Magic
+.subckt filter_core in v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss
+X0 vss v2 cap_cmim l=15.19u w=15.19u
+Cw0 xlossy_xconveyor_d4 vdd 5e-14
+Cw1 xlossy_xconveyor_d4 xlossy_x1 1e-15
+Cw2 v1 vss 1.1e-13
+Cw3 xintegrator_xc2_n0 v2 2e-15
+.ends
+"""
+
+
+def core_netlist(signoff_files, text):
+    (signoff_files / "cells.spice").write_text(text)
+
+
+def test_extracted_loads_sum_each_net(signoff_files):
+    core_netlist(signoff_files, EXTRACTED_CORE)
+    loads = lowpass.extracted_loads()
+    assert loads["xlossy_xconveyor_d4"] == pytest.approx(51e-15)
+    assert loads["xlossy_x1"] == pytest.approx(1e-15)
+    assert loads["v1"] == pytest.approx(110e-15)
+    assert "vdd" not in loads and "vss" not in loads
+
+
+def test_schematic_netlist_has_no_loads(signoff_files):
+    core_netlist(signoff_files, SCHEMATIC_CORE)
+    assert lowpass.extracted_loads() == {}
+
+
+def test_garbled_or_missing_core_fails(signoff_files):
+    core_netlist(signoff_files, EXTRACTED_CORE.replace("1.1e-13", "lots"))
+    with pytest.raises(lowpass.BenchError):
+        lowpass.extracted_loads()
+    core_netlist(signoff_files, ".subckt ccii_pos y x z\n.ends\n")
+    with pytest.raises(lowpass.BenchError):
+        lowpass.extracted_loads()
+
+
+def test_load_lines_reach_the_nets_of_a_copy(signoff_files):
+    core_netlist(signoff_files, EXTRACTED_CORE)
+    loads = lowpass.extracted_loads()
+    lines = lowpass.load_lines(loads, "xlossy_", "xlossy")
+    assert [line.split()[1:] for line in lines] == [["xlossy.x1", "0", "1e-15"], ["xlossy.xconveyor.d4", "0", "5.1e-14"]]
+    assert any(line.split()[1] == "xintegrator.xc2.n0" for line in lowpass.load_lines(loads))
+
+
+def test_schematic_core_renames_the_core_and_carries_the_loads(signoff_files):
+    core_netlist(signoff_files, EXTRACTED_CORE)
     text = lowpass.schematic_core()
     assert ".subckt filter_core_schematic " in text
     assert ".subckt conveyor_lowpass_schematic " in text
     assert re.search(r"^Xcore .* filter_core_schematic$", text, flags=re.M)
     assert not re.search(r"^\.subckt filter_core ", text, flags=re.M)
+    core = re.search(r"^\.subckt filter_core_schematic .*?^\.ends", text, flags=re.M | re.S).group(0)
+    assert re.search(r"^cwire\d+_ v1 0 1.1e-13$", core, flags=re.M)
 
 
-def test_schematic_core_without_its_core_instance_fails(tmp_path, monkeypatch):
+def test_schematic_core_without_its_core_instance_fails(signoff_files, tmp_path, monkeypatch):
+    core_netlist(signoff_files, SCHEMATIC_CORE)
     (tmp_path / "circuits").mkdir()
     for level in lowpass.SCHEMATIC_LEVELS:
         source = (lowpass.ROOT / "circuits" / f"{level}.spice").read_text()

@@ -537,3 +537,23 @@ def test_open_or_mixed_inner_net_fails():
         model.passive_networks([unit("xr1a", ["x1", "a", "vss"]), unit("xr1b", ["b", "in", "vss"])], names)
     with pytest.raises(ModelError):
         model.passive_networks([unit("xr1a", ["x1", "a", "vss"]), unit("xw", ["a", "vss"], "cparasitic")], names)
+
+
+# wire loads of the extraction
+def test_wiring_adds_each_extracted_net_to_its_node():
+    passives = butterworth().passives._replace(c_x1=20e-15)
+    loads = {"xlossy_x1": 50e-15, "v1": 110e-15, "v2": 170e-15, "xintegrator_x2": 70e-15, "in": 10e-15, "other": 1e-12}
+    wired = model.with_wiring(passives, loads)
+    assert wired.c_x1 == pytest.approx(70e-15)
+    assert wired.c_z1 == pytest.approx(110e-15)
+    assert wired.c_z2 == pytest.approx(170e-15)
+    assert wired.c_x2 == pytest.approx(70e-15)
+    assert wired.c_in == pytest.approx(10e-15)
+    assert wired.c1 == passives.c1
+    assert model.with_wiring(passives, {}) == passives
+
+
+def test_block_wiring_loads_every_bench_of_a_conveyor():
+    lines = model.block_wiring({"xlossy_xconveyor_d4": 80e-15, "xintegrator_xconveyor_n": 120e-15, "xlossy_x1": 5e-14})
+    nodes = sorted(line.split()[1] for line in lines)
+    assert nodes == ["xneg_x.xc.n", "xneg_y.xc.n", "xneg_z.xc.n", "xpos_x.xc.d4", "xpos_y.xc.d4", "xpos_z.xc.d4"]
