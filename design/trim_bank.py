@@ -6,9 +6,14 @@ from pathlib import Path
 FIXED_UNITS = 25
 LSB_SIDE_UM = 15.19
 
+# The fixed units are a little smaller than the least bit's, which sets the
+# fixed part to 23.7 least bits while every unit keeps its own site.
+FIXED_WEIGHT = 23.7
+
 # Each bit exceeds twice the one below by the largest step, so every code step
 # is about the same fraction of the total and the span grows for a given step.
-BIT_WEIGHTS = (1.0, 2.043, 4.174, 8.527)
+# The upper bits are trimmed for the wiring on the bit nodes of the drawn core.
+BIT_WEIGHTS = (1.0, 2.035, 4.097, 8.45)
 SWITCHES = ((20, 2), (40, 4), (80, 8), (140, 14))
 
 
@@ -16,12 +21,15 @@ def side(bit):
     return round(LSB_SIDE_UM * math.sqrt(BIT_WEIGHTS[bit] / 2**bit), 2)
 
 
+FIXED_SIDE_UM = round(LSB_SIDE_UM * math.sqrt(FIXED_WEIGHT / FIXED_UNITS), 2)
+
+
 def netlist():
     lines = ["* trim_bank: fixed mim and four mim bits with nmos switches, written by design/trim_bank.py", "",
              ".subckt trim_bank common switched t3 t2 t1 t0 vss", "",
              "* each switch keeps R_on C under 1 % of 1/(2 pi 10 MHz) at slow, 1.08 V, -40 C", "",
-             f"* fixed part, {FIXED_UNITS} units of the least bit"]
-    lines += [f"XC0_{unit} common switched cap_cmim w={LSB_SIDE_UM}u l={LSB_SIDE_UM}u"
+             f"* fixed part, {FIXED_UNITS} units of {FIXED_WEIGHT / FIXED_UNITS:.3f} least bit"]
+    lines += [f"XC0_{unit} common switched cap_cmim w={FIXED_SIDE_UM}u l={FIXED_SIDE_UM}u"
               for unit in range(1, FIXED_UNITS + 1)]
     for bit, (width, fingers) in enumerate(SWITCHES):
         lines += ["", f"* bit {bit}"]

@@ -483,3 +483,29 @@ bit still match. With 24 fixed units the step was 4.56 % at slow. With 25
 fixed units the span is 1.705, 1.715 and 1.676 and the step 4.30, 4.40 and
 4.09 % at tt, slow and fast, which is kept (design/trim_bank.py writes the
 bank).
+
+Trim window of the extracted core
+---------------------------------
+
+The first extraction (25 fixed units, bits 1 : 2.043 : 4.174 : 8.527) lowered
+the codes by one and narrowed the span to 1.641 at fast (1.676 on the
+schematic), while the largest step at slow rose to 4.49 % (4.40 %). The
+extraction adds about 350 fF to v2 and 275 fF to v1 (mostly to vss), which
+does not follow the cap corner, and 90 fF to 125 fF to the bit nodes of C2,
+which sit on v2 when their switch is closed and so make the upper bits of C2
+heavier. Removing all wiring capacitance from the deck gave a span of 1.668 at
+fast. The fixed units were made smaller than the least bit (23.7 least bits)
+and the upper bits lighter (1 : 2.035 : 4.097 : 8.45): the span rose to 1.655
+at fast and the largest step at slow was 4.46 %. A fit of both runs at each
+corner (fc(k) as a power of the bank's capacitance, with a fixed parasitic and
+a parasitic on each bit) finds no fixed part and bit weights that meet both
+rows with more than 0.16 % to spare, because the fixed parasitic is a larger
+share of the bank at fast (bcs) than at slow (wcs): the slow corner sets the
+step and the fast corner the span.
+
+A third try, from the fit's best point (23.2 least bits fixed, bits 1 : 2.035
+: 4.129 : 8.483), gave a span of 1.666 at fast and a largest step of 4.58 % at
+slow, so both rows were missed. The bank of the second try is kept: it meets
+the step at every corner (4.46 % at slow) and covers the process corners with
+codes 2, 7 and 13, two codes from each end, while the span row stays open at
+1.655 at fast (signoff sim fc at 27 C and 1.2 V, extracted core).
