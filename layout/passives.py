@@ -14,7 +14,7 @@ import trim_bank  # noqa: E402
 
 # trim banks, as the generator of the circuit has them
 FIXED_UNITS = trim_bank.FIXED_UNITS
-FIXED_SIDE = trim_bank.LSB_SIDE_UM
+FIXED_SIDE = trim_bank.FIXED_SIDE_UM
 BIT_UNITS = tuple(2**bit for bit in range(4))
 BIT_SIDES = tuple(trim_bank.side(bit) for bit in range(4))
 SWITCH_WIDTH = tuple(width for width, _ in trim_bank.SWITCHES)

@@ -31,7 +31,7 @@ def covered(cell, label):
 
 def test_bank_follows_generator():
     assert passives.FIXED_UNITS == trim_bank.FIXED_UNITS
-    assert passives.FIXED_SIDE == trim_bank.LSB_SIDE_UM
+    assert passives.FIXED_SIDE == trim_bank.FIXED_SIDE_UM
     assert passives.BIT_SIDES == tuple(trim_bank.side(bit) for bit in range(4))
     assert passives.BIT_UNITS == (1, 2, 4, 8)
 
