@@ -236,3 +236,80 @@ simulated, not before.
      - minor
      - Kept; its loop was measured with the 2 pF load.
      - stability_buffer row (0.17 % to 0.34 %); make stability-runs; make loopgain (least return difference 0.87 or more).
+
+Review of the changed architecture for the drawn core
+-----------------------------------------------------
+
+The unit bank, the unit resistors, the split of the benches between the
+extracted core and a schematic copy, and the model's trim row were read
+against the specification by a reviewer given only the specification, the
+architecture and the changes. The review came after the first bank of units
+had been simulated on the schematic, and before the core was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The span from the bank's capacitance alone is 1.630, and the switches and the extraction lower it further, so the trim_span row fails at fast
+     - serious
+     - Confirmed on the extracted core (1.641 at fast with the first bank). The bank was refitted twice to the extracted core and a fit of both runs found no bank that meets span and step with more than 0.16 % to spare (failure log). The step is kept met.
+     - trim_span row, open (1.655 at fast); trim_step row, met.
+   * - The schematic copy of the core has no wire loads, so the stability and loop-gain runs never see the drawn wiring
+     - serious
+     - The copy and the opened integrators now carry the extraction's capacitance of every net of the core, lumped to ground, on the same nets.
+     - stability rows and make loopgain, on the schematic with the extraction's loads; tests of the load reader.
+   * - The schematic copy is a second source of truth that can drift from the drawn core
+     - moderate
+     - The copy is built at run time from the same circuit files that LVS compares with the layout, renamed, so it cannot drift while LVS matches.
+     - lvs of filter_core.toml; the schematic copy's tests.
+   * - The model reads schematic passives and misses the extraction's capacitance at z1 and z2
+     - moderate
+     - The model adds the extraction's capacitance of in, x1, v1, x2 and v2 to its nodes, and loads the block benches' conveyors with the extraction's capacitance of their inner nets.
+     - model_fc row on the extracted core; tests of with_wiring and block_wiring.
+   * - The model's trim row rests on codes where the model is not compared with the transistors
+     - moderate
+     - Kept as a row of the model's own: it is the row that the planted bank fault must move. The transistors' trim_span row governs the product.
+     - trim_span (transistors) and model_trim_span (model) rows.
+   * - Capacitance-only extraction hides the resistance of the bank's bit nets
+     - minor
+     - Not run: no resistance extraction of the bit nets was made.
+     - not covered; stated in the datasheet.
+
+Findings of the layout
+----------------------
+
+The drawn core was read against its schematic, its rules and the rows while
+it was drawn. Each finding is listed with what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The bottom plates of C2 and its bit nodes sit on v2 and on the bit nodes, which take about 350 fF and 90 fF to 125 fF; the upper bits of C2 grow heavier and the span falls at fast
+     - serious
+     - Bank refitted (fixed part of 23.7 least bits, upper bits lighter). A bank with C2's top plate on v2 would keep its bottom plates on vss but needs a second bank cell and a new array wiring; not made.
+     - trim_span (open) and trim_step rows on the extracted core.
+   * - x1 runs about 100 um from ccii_pos to R1, because the passives sit at the right of the core
+     - minor
+     - Kept; x1 carries about 59 fF against 80 fF on the shorter x2, both inside the extraction that every row simulates.
+     - stability rows (with the extraction's loads), fc and thd rows on the extracted core.
+   * - Bit 0 of each bank cannot sit at the array's centre, because each bank has one unit of it
+     - minor
+     - Kept; the bank and the other bits share one centroid.
+     - fc_mismatch row (capacitor mismatch is part of the kit's model).
+   * - A dropped substrate tie leaves N+ active beyond 20 um of a tie
+     - moderate
+     - Planted as a fault (the tie of the switches removed).
+     - drc of filter_core.toml (the kit's LU.b) and the project's own LU.b script (make layout), both as faults.
+   * - The dummies' drain and source share a rail, which Magic reports as a device missing a terminal
+     - minor
+     - Harmless: LVS drops them as shorted dummies.
+     - lvs of filter_core.toml.
