@@ -45,15 +45,18 @@ def region(layout, cell, layer):
     return found
 
 
-def read(path, name=None):
+def read_layers(path, layers, name=None):
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path}: {error}") from error
     cell = top_cell(layout, name)
-    layers = {key: region(layout, cell, key) for key in (ACTIV, CONT, PSD, NWELL)}
-    return layout.dbu, layers
+    return layout.dbu, {key: region(layout, cell, key) for key in layers}
+
+
+def read(path, name=None):
+    return read_layers(path, (ACTIV, CONT, PSD, NWELL), name)
 
 
 def areas(layers):

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from check_latchup import LayoutError, top_cell
+from check_latchup import LayoutError, read_layers
 
 
 class Rule(NamedTuple):
@@ -26,15 +26,6 @@ RULES += [Rule(f"{name} very wide", layer, 10.0, 10.0, 0.6) for name, layer in M
 RULES += [Rule("TopMetal2 wide", (134, 0), 5.0, 50.0, 5.0)]
 
 
-def metal(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    found = db.Region(cell.begin_shapes_rec(index))
-    found.merge()
-    return found
-
-
 def violations(shapes, rule, dbu):
     # the parts wider than the rule's width survive an opening by half of it
     half = round(rule.wider_um / dbu / 2)
@@ -51,21 +42,12 @@ def violations(shapes, rule, dbu):
 
 
 def check(path, name=None):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from error
-    cell = top_cell(layout, name)
-    found = {}
-    drawn = 0
-    for rule in RULES:
-        shapes = metal(layout, cell, rule.layer)
-        drawn += shapes.count()
-        found[rule.name] = [(pair.bbox(), pair.distance() * layout.dbu) for pair in violations(shapes, rule, layout.dbu)]
-    if drawn == 0:
+    dbu, shapes = read_layers(path, {rule.layer for rule in RULES}, name)
+    if all(region.is_empty() for region in shapes.values()):
         raise LayoutError(f"{path} holds no metal")
-    return found, layout.dbu
+    found = {rule.name: [(pair.bbox(), pair.distance() * dbu) for pair in violations(shapes[rule.layer], rule, dbu)]
+             for rule in RULES}
+    return found, dbu
 
 
 def main(arguments):
