@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr layout
+.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr schematic-run layout
 
 all: typical
 
@@ -111,6 +111,14 @@ layout: | build
 	$(PYTHON) layout/filter_core.py build/layout/filter_core.gds
 	$(PYTHON) layout/check_latchup.py build/layout/filter_core.gds
 	$(PYTHON) layout/check_wide_metal.py build/layout/filter_core.gds
+
+# the main configuration with the core on its schematic, for the comparison in the README
+schematic-run: | build
+	@sed -e '/^layout = "build\/layout\/filter_core.gds"$$/d' -e '/^parasitics = "c"$$/d' -e '/^# planted faults/,$$d' \
+		$(MAIN) > build/schematic.toml
+	@signoff validate build/schematic.toml > /dev/null
+	@signoff run build/schematic.toml > build/schematic.signoff.log 2>&1; status=$$?; \
+	grep -E '^(PASS|FAIL|OPEN) |fail |note: stretch' build/schematic.signoff.log; exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -92,13 +92,14 @@ def load_lines(loads, prefix="", target=""):
     return lines
 
 
-def schematic_core():
+def schematic_core(wires=True):
     """The core's schematic under its own name, for benches that probe its devices by name.
 
-    It carries the extraction's wire loads where the netlist holds the drawn core."""
+    It carries the extraction's wire loads where the netlist holds the drawn core,
+    unless wires is false."""
     texts = [(ROOT / "circuits" / f"{level}.spice").read_text() for level in SCHEMATIC_LEVELS]
     text = "\n".join(texts)
-    loads = "\n".join(load_lines(extracted_loads()))
+    loads = "\n".join(load_lines(extracted_loads()) if wires else [])
     text, count = re.subn(r"^(\.subckt\s+filter_core\s.*?)^(\.ends)", lambda found: f"{found.group(1)}{loads}\n{found.group(2)}",
                           text, count=1, flags=re.M | re.S | re.I)
     if count != 1:

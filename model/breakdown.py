@@ -90,7 +90,7 @@ def figures():
     code, _ = lowpass.search_code()
     lowpass.report("code", code)
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
-    circuit = model.filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), model.SCHEMATIC_CELL)
+    circuit = model.filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core(wires=False)), model.SCHEMATIC_CELL)
     loads = model.parameter(levels, "rsource"), model.parameter(levels, "cload")
     passives = {vdd: passives_at(circuit, code, loads, vdd) for vdd in (None, 1.08, 1.32)}
 

@@ -511,7 +511,7 @@ def figures():
 
     # passives from the netlist, measured at every code
     netlist = Path(lowpass.environment("SIGNOFF_NETLIST")).read_text()
-    circuit = filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core()), SCHEMATIC_CELL)
+    circuit = filter_circuit(budget_model.read_subcircuits(netlist, lowpass.schematic_core(wires=False)), SCHEMATIC_CELL)
     codes = list(range(lowpass.CODES))
     loads = lowpass.extracted_loads()
     passives = run_passives(circuit, codes, parameter(levels, "rsource"), parameter(levels, "cload"))

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import budget_model  # noqa: E402
+import lowpass  # noqa: E402
 import filter_model  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -557,3 +558,15 @@ def test_block_wiring_loads_every_bench_of_a_conveyor():
     lines = model.block_wiring({"xlossy_xconveyor_d4": 80e-15, "xintegrator_xconveyor_n": 120e-15, "xlossy_x1": 5e-14})
     nodes = sorted(line.split()[1] for line in lines)
     assert nodes == ["xneg_x.xc.n", "xneg_y.xc.n", "xneg_z.xc.n", "xpos_x.xc.d4", "xpos_y.xc.d4", "xpos_z.xc.d4"]
+
+
+def test_the_model_reads_the_schematic_copy_without_loads(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt filter_core in v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss\nX0 vss v2 cap_cmim l=1u w=1u\n"
+                       "Cw0 v1 vss 1e-13\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    texts = [(ROOT / "circuits" / f"{cell}.spice").read_text() for cell in ("ccii_pos", "ccii_neg", "ccii_buffer", "trim_bank")]
+    circuit = model.filter_circuit(budget_model.read_subcircuits(*texts, lowpass.schematic_core(wires=False)), model.SCHEMATIC_CELL)
+    assert circuit.nodes["z1"] == "xcore.v1"
+    with pytest.raises(ModelError):
+        model.filter_circuit(budget_model.read_subcircuits(*texts, lowpass.schematic_core()), model.SCHEMATIC_CELL)

@@ -35,106 +35,149 @@ The trim code is chosen once per process corner at 27 C and 1.2 V with the
 
 ## Results
 
-All figures are from `signoff run signoff/conveyor_lowpass.toml` on the
-schematic (no layout is drawn yet), with the circuits of the commit that last
-changed this table. Rows marked open stand in `signoff/pending`. Where a row
-has four supply and temperature points, the range over them is given.
+The filter core (both integrators with their resistors and banks) is drawn
+and every row runs on its capacitance-only extraction, except where the table
+says otherwise. The extracted figures come from `signoff run
+signoff/conveyor_lowpass.toml`, the schematic figures from `make
+schematic-run` (the same configuration with the core left on its schematic),
+both on the circuits and layout of the commit that last changed this table.
+The model rows of the extracted column come from `signoff sim
+signoff/conveyor_lowpass.toml model` at the three corners of that commit.
+Rows marked open stand in `signoff/pending`. Where a row has four supply and
+temperature points, the range over them is given. Each cell lists tt, slow_cold
+and fast_hot.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| fc, MHz | 9.4 to 10.6 | 9.50 to 10.18 | 9.51 to 10.27 | 9.59 to 10.28 | met |
-| fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.60 to 10.32 | 9.60 to 10.39 | 9.71 to 10.43 | met |
-| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.398 to 10.05 | 9.40 to 10.15 | 9.48 to 10.13 | open |
-| fc over 30 seeds at the held code, mean -+ 3 sigma, MHz | 9.4 to 10.6 | 9.49 to 10.57 | | | met |
-| gain at 1 MHz, dB | -0.5 to 0.5 | -0.27 to 0.08 | -0.28 to 0.10 | -0.25 to 0.07 | met |
-| peaking, dB | at most 0.5 | 0.06 | 0.07 | 0.05 | met |
-| trim code at 27 C, 1.2 V | | 6 | 1 | 12 | |
-| trim span | at least 1.6667 | 1.705 | 1.712 | 1.678 | met |
-| trim step, % | at most 4.5 | 4.30 | 4.40 | 4.10 | met |
-| THD at 1 MHz, 200 mVpp, dB | at most -45 | -58.1 | -48.7 | -46.5 | met |
-| THD at slow, 1.08 V, 125 C, dB | at most -45 | | -45.6 | | met |
-| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 194 | 180 | 216 | met |
-| offset, 3 sigma statistic of 30 seeds, mV | -25 to 25 | 18.4 | | | met |
-| power, mW | at most 4 | 1.66 | | | met |
-| headroom, mV | at least 0 | | -213.6 | | open |
-| function margin, dB | at least 0 | 0.44 | 0.41 | 0.49 | met |
-| x overshoot, ccii_pos, % | at most 20 | 0.19 | 0.14 | 0.24 | met |
-| x overshoot, ccii_pos at slow, 1.08 V, 125 C, % | at most 20 | | 100 | | open |
-| x overshoot, ccii_neg, % | at most 20 | 0.21 | 0.13 | 0.32 | met |
-| x overshoot, buffer, % | at most 20 | 0.22 | 0.17 | 0.34 | met |
-| start-up, us | at most 5 | 0.39 | 0.85 | 0.26 | met |
-| error budget against ngspice, largest error, % | at most 20 | 6.1 | 7.0 | 5.7 | met |
-| model fc against transistors, % | at most 3 | 0.33 | 1.44 | 1.70 | met |
-| model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -55.0 | -45.2 | -57.4 | missed, gates nothing |
+| row | limit | schematic | extracted | status |
+|---|---|---|---|---|
+| fc, MHz | 9.4 to 10.6 | 9.63-10.23, 9.58-10.34, 9.75-10.34 | 9.62-10.25, 9.58-10.32, 9.65-10.27 | met |
+| fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.73-10.37, 9.69-10.46, 9.87-10.50 | 9.72-10.38, 9.69-10.44, 9.77-10.42 | met |
+| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.52-10.10, 9.47-10.21, 9.63-10.19 | 9.52-10.12, 9.47-10.20, 9.54-10.12 | met |
+| fc over 30 seeds at the held code, mean -+ 3 sigma, MHz (tt) | 9.4 to 10.6 | 9.64-10.52 | 9.68-10.49 | met |
+| gain at 1 MHz, dB | -0.5 to 0.5 | -0.28-0.07, -0.30-0.10, -0.26-0.07 | -0.28-0.08, -0.29-0.11, -0.26-0.07 | met |
+| peaking, dB | at most 0.5 | 0.04, 0.05, 0.04 | 0.09, 0.11, 0.07 | met |
+| trim code at 27 C, 1.2 V | | 7, 2, 13 | 7, 2, 13 | |
+| trim span | at least 1.6667 | 1.726, 1.740, 1.690 | 1.691, 1.709, 1.655 | open |
+| largest trim step, % | at most 4.5 | 4.32, 4.501, 4.14 | 4.31, 4.46, 4.13 | met |
+| THD at 1 MHz, 200 mVpp, dB | at most -45 | -57.8, -48.6, -46.2 | -57.8, -48.6, -46.3 | met |
+| THD at slow, 1.08 V, 125 C, dB | at most -45 | -45.4 | -45.5 | met |
+| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 197, 183, 220 | 198, 183, 221 | met |
+| offset, mean -+ 3 sigma of 30 seeds, mV (tt) | -25 to 25 | -12.3 to 13.25 | -13.6 to 12.0 | met |
+| power, mW (tt) | at most 4 | 1.66 | 1.66 | met |
+| headroom, mV (slow_cold) | at least 0 | -213.6 | -213.6 | open |
+| function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.44, 0.41, 0.49 | met |
+| start-up, us | at most 5 | 0.38, 0.82, 0.26 | 0.41, 0.91, 0.28 | met |
+| x overshoot, ccii_pos, % | at most 20 | 0.19, 0.14, 0.24 | 0.19, 0.14, 0.24 | met |
+| x overshoot, ccii_pos at slow, 1.08 V, 125 C, % | at most 20 | 100 | 100 | open |
+| x overshoot, ccii_neg, % | at most 20 | 0.22, 0.13, 0.33 | 0.23, 0.15, 0.34 | met |
+| x overshoot, buffer, % | at most 20 | 0.23, 0.17, 0.35 | 0.23, 0.18, 0.34 | met |
+| error budget against ngspice, largest error, % (conveyor block benches) | at most 20 | 6.3, 7.0, 5.9 | 6.3, 7.0, 5.9 | met |
+| model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.15, 2.91, 0.05 | met |
+| model trim span (the model's 16 codes) | at least 1.6667 | 1.778, 1.770, 1.718 | 1.745, 1.744, 1.679 | met |
+| model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -54.8, -45.0, -57.2 | -54.8, -45.0, -57.2 | missed, gates nothing |
+| core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 | | 1.691, 1.709, 1.656 | open |
 
-The headroom row reads -213.6 mV in T3P of ccii_neg, which cannot be
-saturated at 1.08 V and is kept for THD at fast_hot. Every other transistor
-keeps 15 mV or more. The x overshoot at slow, 1.08 V, 125 C reads 100 %
-because x of ccii_pos follows 89.7 % of the y step, short of the 90 % at
-which a step counts as followed. The offset of 18.4 mV has a mean of
--0.6 mV and a sigma of 6.0 mV, most of it from ccii_neg.
+Three kinds of row stay on the schematic. The step rows open a conveyor from
+the filter and drive its y alone, which the flat extraction cannot do, so they
+run a copy of the core's schematic that carries the extraction's capacitance
+of every net, lumped to ground. The error budget compares the conveyors'
+design equations with ngspice on each conveyor alone. The headroom row runs on
+the extraction and finds each drawn finger group of a conveyor by its nets.
 
-At a fixed code fc spreads by 7.1 %, 8.0 % and 7.1 % over the four supply and
-temperature points at tt, slow and fast (runs of the filter at the corners'
-codes, outside the benches), and the trim step is up to 4.4 %, so the fc rows
-keep only 1 % to 3 % to their limits and the 55 Ohm driver row misses by
-2 kHz. The spread comes mostly from the conveyors' tracking error, which
-falls as the supply rises (see the failure log). All of these rows are judged
-on the schematic and will be judged again on the extracted core.
+The trim span misses at fast by 0.7 %. The extraction adds about 350 fF to v2
+and 275 fF to v1 that does not follow the MIM corner, so the fast corner (bcs)
+sets the span and the slow corner (wcs) the largest step. The bank was
+refitted three times to the extracted core and no fixed part and bit weights
+meet both rows with more than 0.16 % to spare (failure log). The step is kept
+met, and the codes (2, 7 and 13) keep two codes from each end of the bank. The
+headroom row reads -213.6 mV in T3P of ccii_neg, which cannot be saturated at
+1.08 V and is kept for THD at fast_hot; every other transistor keeps 15 mV or
+more. x of ccii_pos at slow, 1.08 V, 125 C follows 89.7 % of the y step, short
+of the 90 % at which a step counts as followed, so its overshoot reads 100 %.
 
 The model of the filter takes each conveyor's measured parameters at the
 corner (tracking error, current gain, port admittances, x and mirror poles, a
-fitted tracking nonlinearity and noise), builds the filter's nodal equations
-and is compared with the transistors at the chosen code. Its THD comes from
-the fitted tracking nonlinearity alone, so it is no predictor of the
-transistors' THD, which the thd row measures.
+fitted tracking nonlinearity and noise) from block benches of the schematic
+conveyors loaded with the extraction's capacitance of their inner nets, adds
+the extraction's capacitance of its five nodes to the schematic's passives,
+builds the filter's nodal equations and is compared with the transistors at
+the chosen code. Its THD comes from the fitted DC tracking nonlinearity of each
+conveyor alone. It leaves out what sets the transistors' THD at fast_hot: the
+z sinks of ccii_neg (XI3 and XI4) leaving saturation at the signal trough, the
+mirror's current gain against signal level, and every frequency-dependent
+nonlinearity, so the model's THD is no predictor of the transistors' THD,
+which the thd row measures. `make model-records` writes the model's 16-code
+sweeps and its THD against amplitude and frequency at the three corners to
+model/records.csv.
+
+## Layout
+
+`make layout` runs layout/filter_core.py, which draws the core with gdstk from
+the kit's PCells (made one at a time by KLayout) into
+build/layout/filter_core.gds, and then measures LU.b and the wide-metal
+spacing rules with the project's own scripts in layout/. signoff/filter_core.toml
+judges the core alone: DRC with the kit's deck, LVS against the circuits, a
+capacitance-only extraction and the core's trim span. The core is 315 um by
+352 um (111,000 um^2). The MIM array of both banks, with its dummy ring and
+the switches, takes 313 um by 224 um; ccii_pos 86 um by 69 um; ccii_neg
+142 um by 83 um; the resistor row 56 um by 20 um. The bias tree and the
+buffer are not drawn.
 
 ## Sign-off
 
 The project needs the `signoff` command of the machine. It runs every bench at
 the typical, slow and fast corners of process, supply and temperature, with a
-fixed-seed mismatch run for the offset, and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+fixed-seed mismatch run for fc and the offset, and holds each figure to the
+specification. For the drawn core it also requires zero DRC errors and an LVS
+match. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ## Set-up and use
 
 On a fresh machine the first command installs the Python packages and runs the
 main job at the typical corner (trimmed fc, gain, function margin, noise and
-power). The second runs the tests: the measurement tests, the sizing check and
-`signoff run` on every configuration in `signoff/`.
+power). The second runs the tests: the measurement tests, the sizing check,
+`make layout` and `signoff run` on every configuration in `signoff/`.
 
 ```
 python3 -m pip install -r requirements.txt && make
 make test
 ```
 
-`.ci/run` does the same for CI. `make sizes` prints the sizes that
-`design/sizing.py` derives from the gm/ID tables beside those in `circuits/`,
-`make tables` rebuilds the tables, and `make plots` redraws the datasheet's
-plots from the last sign-off run. `signoff run` also plants two circuit faults
-in copies of the project (tests/faults) and checks that the startup and thd
-rows catch them.
+`.ci/run` does the same for CI; the whole run takes about an hour on eight
+cores, most of it in the 30 mismatch seeds of the extracted core. `make sizes`
+prints the sizes that `design/sizing.py` derives from the gm/ID tables beside
+those in `circuits/` and checks circuits/trim_bank.spice against its
+generator, design/trim_bank.py. `make tables` rebuilds the tables, and `make
+plots` redraws the datasheet's plots from the last runs. `signoff run` also
+plants three circuit faults (tests/faults, each drawn into the layout too) and
+checks that the startup, thd and model_trim_span rows catch them, and
+filter_core.toml plants a dropped substrate tie, which the kit's DRC and the
+project's LU.b script catch.
 
 Longer runs are make targets outside CI, each writing its log in build/:
 
 | target | run |
 |---|---|
+| schematic-run | the main configuration with the core on its schematic |
+| model-records | the model's 16-code sweeps and THD against amplitude (1 MHz, 50 to 400 mVpp) and frequency (200 mVpp, 0.5 to 10 MHz) at the three corners, recorded in model/records.csv |
+| psrr | supply rejection from 1 kHz to 100 MHz at the three corners |
+| step | settling after full-scale input steps with 1 ns edges at the three corners |
 | crossings | the short benches at four crossings of the supply and temperature ranges and at slow process with bcs passives and fast process with wcs passives |
 | breakdown | the model's share of each conveyor parameter in fc's supply spread at the three corners, and in its mismatch spread over 30 seeds at tt |
 | loopgain | each conveyor's internal loop gain through a Tian probe in T2's drain |
 | stability-runs | the stability bench over 30 mismatch seeds at tt, and with 0.1 ns edges at the three corners |
 | noise-contributions | each device's share of the output noise at the three corners |
 | bank-hot | every trim code at fast_hot, 125 C and both supplies, with the current of each open switch |
-| step | settling after full-scale input steps with 1 ns edges at the three corners |
 
 ## Contents
 
 | folder | contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit a block |
+| circuits | one SPICE subcircuit a block; trim_bank.spice is written by design/trim_bank.py, the others are hand-written |
+| layout | the core's layout script and the two rule scripts |
 | benches | ngspice decks, the trim search and the measurement module |
-| design | gm/ID tables, their generator and the sizing script |
-| signoff | the configuration, the copy of the locked limits and the pending list |
-| tests | tests of the measurement module and their input cases |
+| model | the filter's model, its bench, its records and the breakdown |
+| design | gm/ID tables, their generator, the sizing script and the bank's generator |
+| signoff | the configurations, the copy of the locked limits and the pending list |
+| tests | tests of the measurement module, the model and the layout scripts, their input cases and the planted faults |
 | doc | datasheet with its plots and their generator, design review, failure log and the changes to the architecture |
