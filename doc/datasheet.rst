@@ -252,12 +252,12 @@ substrate tie) and no wide-metal spacing violation.
      - Area, um^2
      - Source
    * - filter core
-     - 315.1 x 352.2
-     - 111,000
+     - 314.3 x 351.6
+     - 110,500
      - layout
    * - both trim banks: MIM array with dummy ring, switches and buses
-     - 313.1 x 224.2
-     - 70,200
+     - 312.3 x 223.5
+     - 69,800
      - layout
    * - ccii_neg
      - 142.0 x 83.3
@@ -289,9 +289,10 @@ centroid, with dummies. The sinks on vbn and the y-return pair T7 and T8 are
 interdigitated with dummies. The cascodes whose body is their source sit in
 wells of their own. The eight resistor units lie in one row in the order R1 R2
 Rq R1 R2 Rq R1 R2, with a dummy at each end. The MIM units of both banks fill
-one array of 10 by 8 sites inside a ring of dummy units, with C1 and C2 in
-alternate rows and each bank and each bit from 1 up centred on the array.
-Bit 0 has a single unit per bank and sits next to the centre.
+one array of 10 by 8 sites inside a ring of dummy units. C1 and C2 take
+alternate pairs of rows, and each bank and each of bits 1 to 3 has its
+centroid at the array's centre. Bit 0 has a single unit per bank and sits next
+to the centre.
 
 Not covered
 -----------

@@ -74,7 +74,7 @@ and fast_hot.
 | model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.15, 2.91, 0.05 | met |
 | model trim span (the model's 16 codes) | at least 1.6667 | 1.778, 1.770, 1.718 | 1.745, 1.744, 1.679 | met |
 | model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -54.8, -45.0, -57.2 | -54.8, -45.0, -57.2 | missed, gates nothing |
-| core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 | | 1.691, 1.709, 1.656 | open |
+| core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 | | 1.693, 1.710, 1.656 | open |
 
 Three kinds of row stay on the schematic. The step rows open a conveyor from
 the filter and drive its y alone, which the flat extraction cannot do, so they
@@ -116,9 +116,9 @@ the kit's PCells (made one at a time by KLayout) into
 build/layout/filter_core.gds, and then measures LU.b and the wide-metal
 spacing rules with the project's own scripts in layout/. signoff/filter_core.toml
 judges the core alone: DRC with the kit's deck, LVS against the circuits, a
-capacitance-only extraction and the core's trim span. The core is 315 um by
-352 um (111,000 um^2). The MIM array of both banks, with its dummy ring and
-the switches, takes 313 um by 224 um; ccii_pos 86 um by 69 um; ccii_neg
+capacitance-only extraction and the core's trim span. The core is 314 um by
+352 um (110,500 um^2). The MIM array of both banks, with its dummy ring and
+the switches, takes 312 um by 224 um; ccii_pos 86 um by 69 um; ccii_neg
 142 um by 83 um; the resistor row 56 um by 20 um. The bias tree and the
 buffer are not drawn.
 
