@@ -287,6 +287,20 @@ def sources(row):
     return row["sd"][0::2]
 
 
+def row_pair(cell, library, unit, fingers, heights, rails):
+    # two matched nmos rows on one gate bar, sources and dummies on the rails beside them
+    upper, upper_dummies = matched_row(cell, library, "nmos", *unit, fingers, 1.9, heights[0])
+    lower, lower_dummies = matched_row(cell, library, "nmos", *unit, fingers, 1.9, heights[1])
+    bar = gate_bar(cell, [lower], "top")
+    to_rail(cell, upper, sources(upper), "top", rails[0])
+    to_rail(cell, lower, sources(lower), "bottom", rails[1])
+    for dummy in upper_dummies:
+        tie_dummy(cell, dummy, "top", rails[0])
+    for dummy in lower_dummies:
+        tie_dummy(cell, dummy, "bottom", rails[1])
+    return upper, lower, bar
+
+
 def draw_ccii_pos(library):
     cell = library.new_cell("ccii_pos")
 
@@ -315,30 +329,14 @@ def draw_ccii_pos(library):
     rail_low, rail_mid, rail_top = ptap_low + 0.5, ptap_mid + 0.5, ptap_top - 0.3
 
     # sinks XI1 and XI2 on vbn, two rows under the vss rail
-    sink_upper, sink_dummies_upper = matched_row(cell, library, "nmos", *SINK, 32, 1.9, 58.7)
-    sink_lower, sink_dummies_lower = matched_row(cell, library, "nmos", *SINK, 32, 1.9, 49.7)
-    vbn_y = gate_bar(cell, [sink_lower], "top")
-    to_rail(cell, sink_upper, sources(sink_upper), "top", rail_top)
-    to_rail(cell, sink_lower, sources(sink_lower), "bottom", rail_mid)
-    for dummy in sink_dummies_upper:
-        tie_dummy(cell, dummy, "top", rail_top)
-    for dummy in sink_dummies_lower:
-        tie_dummy(cell, dummy, "bottom", rail_mid)
+    sink_upper, sink_lower, vbn_y = row_pair(cell, library, SINK, 32, (58.7, 49.7), (rail_top, rail_mid))
     sink_tracks = {"x": [60.2, 51.2], "z": [62.7, 53.7]}
     for row, pattern, index in ((sink_upper, SINK_ROWS[0], 0), (sink_lower, SINK_ROWS[1], 1)):
         track(cell, sink_tracks["x"][index], drains(row, pattern, "A"))
         track(cell, sink_tracks["z"][index], drains(row, pattern, "B"))
 
     # y return XT7 and XT8, two rows left in the middle band
-    return_upper, return_dummies_upper = matched_row(cell, library, "nmos", *RETURN, 8, 1.9, 38.3)
-    return_lower, return_dummies_lower = matched_row(cell, library, "nmos", *RETURN, 8, 1.9, 29.3)
-    d7_y = gate_bar(cell, [return_lower], "top")
-    to_rail(cell, return_upper, sources(return_upper), "top", rail_mid)
-    to_rail(cell, return_lower, sources(return_lower), "bottom", rail_low)
-    for dummy in return_dummies_upper:
-        tie_dummy(cell, dummy, "top", rail_mid)
-    for dummy in return_dummies_lower:
-        tie_dummy(cell, dummy, "bottom", rail_low)
+    return_upper, return_lower, d7_y = row_pair(cell, library, RETURN, 8, (38.3, 29.3), (rail_mid, rail_low))
     to_bar(cell, return_upper, drains(return_upper, RETURN_ROWS[0], "A"), "bottom")
     to_bar(cell, return_lower, drains(return_lower, RETURN_ROWS[1], "A"), "top")
     y_channel, y_lower, y_link = 41.8, 33.3, 44.0
