@@ -79,7 +79,7 @@ both the schematic and the extracted core.
 .. image:: trim.png
 
 fc against the code at each corner, from the trim search of the extracted
-sign-off run (27 C, 1.2 V) and, as open markers, from the model's 16-code
+sign-off run (27 C, 1.2 V) and, as crosses, from the model's 16-code
 sweep at each corner's own temperature and supply (`make model-records`).
 
 Performance
@@ -209,7 +209,8 @@ Step response
 .. image:: step.png
 
 Full-scale input steps (200 mV, 1 ns edges) at the three corners
-(`make step`, extracted core).
+(`make step`, extracted core). The output settles to 2 mV in 104 ns at tt,
+101 ns at slow and 110 ns at fast.
 
 Supply rejection
 ----------------
@@ -218,6 +219,9 @@ Supply rejection
 
 Rejection of a ripple on vdd at out, with the trim pins that are high tied to
 the supply so that they carry the ripple too (`make psrr`, extracted core).
+It is 38.5 dB, 30.8 dB and 34.4 dB at 1 kHz at tt, slow and fast, and falls
+to its least, 17.3 dB, 17.2 dB and 16.8 dB, between 13 MHz and 19 MHz. The
+specification sets no limit on it.
 
 Conveyors
 ---------
@@ -231,7 +235,25 @@ low-frequency loop gain, its peak and the least return difference (the
 magnitude of 1 + T), whose distance from zero measures the margin against
 oscillation.
 
-LOOPGAIN_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Conveyor
+     - Loop gain at low frequency, dB (tt, slow, fast)
+     - Peak, dB at MHz (tt)
+     - Least return difference (tt, slow, fast)
+   * - ccii_pos
+     - -14.8, -16.2, -13.2
+     - -14.4 at 14.1
+     - 0.81, 0.83, 0.77
+   * - ccii_neg
+     - -13.6, -14.7, -12.4
+     - -13.5 at 17.8
+     - 0.79, 0.82, 0.76
+   * - buffer, 2 pF load
+     - -33.8, -34.6, -33.2
+     - -19.0 at 56
+     - 0.89, 0.90, 0.87
 
 Layout
 ------

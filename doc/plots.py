@@ -333,14 +333,14 @@ def main(arguments):
         return 2
     output = Path(arguments[0]) if arguments else ROOT / "doc"
     revision = commit()
-    signoff = f"signoff run, schematic, commit {revision}, 27 C and 1.2 V"
+    signoff = f"signoff run, extracted core, commit {revision}, 27 C and 1.2 V"
     plots = {
         "response.png": lambda target: response_plot(FC_RUN, signoff, target),
         "trim.png": lambda target: trim_plot(FC_RUN, RECORDS, signoff, target),
         "thd_amplitude.png": lambda target: thd_amplitude_plot(RECORDS, target),
         "thd_frequency.png": lambda target: thd_frequency_plot(RECORDS, target),
-        "step.png": lambda target: step_plot(STEP_RUN, f"make step, schematic, commit {revision}", target),
-        "psrr.png": lambda target: psrr_plot(PSRR_RUN, f"make psrr, schematic, commit {revision}", target),
+        "step.png": lambda target: step_plot(STEP_RUN, f"make step, extracted core, commit {revision}", target),
+        "psrr.png": lambda target: psrr_plot(PSRR_RUN, f"make psrr, extracted core, commit {revision}", target),
         "layout.png": lambda target: layout_plot(LAYOUT, LAYOUT_CELL, f"{LAYOUT.relative_to(ROOT)}, commit {revision}", target),
     }
 
