@@ -327,6 +327,11 @@ Not covered
 - The extraction is capacitance only; the resistance of the wiring, including
   the bank's bit nets, is not extracted.
 - The bias tree and the buffer are not drawn.
+- Slow transistors with bcs passives, a crossing beyond the specification's
+  corners, miss the 55 Ohm driver row (9.292 MHz at 1.08 V, -40 C) and the
+  span (1.643) on the extracted core (signoff sim of the fc bench with
+  build/crossings.toml); the other short benches of `make crossings` were not
+  run on the extracted core.
 - The offset is judged at tt only, and its drift with temperature is not
   stated.
 - Antenna and density rules are not run.
