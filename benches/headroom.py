@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -66,8 +65,7 @@ def drawn_devices(core, cells):
 def margins():
     lines, names = [], []
     loads = lowpass.extracted_loads()
-    core = re.search(r"^\.subckt\s+filter_core\s.*?^\.ends", Path(lowpass.environment("SIGNOFF_NETLIST")).read_text(),
-                     flags=re.M | re.S | re.I).group(0)
+    core = lowpass.core_netlist()
     cells = budget_model.read_subcircuits(*[(lowpass.ROOT / "circuits" / f"{cell}.spice").read_text()
                                             for _, cell in INSTANCES.values()])
     for block, (path, cell) in INSTANCES.items():

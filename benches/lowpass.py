@@ -54,15 +54,20 @@ def expand(text):
     return "\n".join(lines)
 
 
-def extracted_loads():
-    """Wire capacitance of each net of the extracted core, every coupling counted as a load to ground.
-
-    An empty answer means that the netlist holds the core's schematic."""
+def core_netlist():
+    """The filter_core subcircuit of the netlist that signoff hands the bench."""
     text = Path(environment("SIGNOFF_NETLIST")).read_text()
     core = re.search(r"^\.subckt\s+filter_core\s.*?^\.ends", text, flags=re.M | re.S | re.I)
     if core is None:
         raise BenchError("the netlist has no filter_core")
-    body = core.group(0)
+    return core.group(0)
+
+
+def extracted_loads():
+    """Wire capacitance of each net of the extracted core, every coupling counted as a load to ground.
+
+    An empty answer means that the netlist holds the core's schematic."""
+    body = core_netlist()
     if re.search(r"^x\S*\s.*\sintegrator(_lossy)?\s*$", body, flags=re.M | re.I):
         return {}
     loads = {}
