@@ -9,9 +9,10 @@ MAIN := signoff/conveyor_lowpass.toml
 
 all: typical
 
-typical: | build
+# the drawn core is built first, and the mismatch seeds are left to the sign-off run
+typical: layout | build
 	@for bench in fc function noise power; do \
-		signoff sim $(MAIN) $$bench --corner tt > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
+		signoff sim $(MAIN) $$bench --corner tt --samples 0 --out build/typical_$$bench > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
 		grep '^row ' build/typical_$$bench.log; \
 	done
 

@@ -133,9 +133,10 @@ everything that failed is listed in `signoff/pending`.
 
 ## Set-up and use
 
-On a fresh machine the first command installs the Python packages and runs the
-main job at the typical corner (trimmed fc, gain, function margin, noise and
-power). The second runs the tests: the measurement tests, the sizing check,
+On a fresh machine the first command installs the Python packages, draws the
+core and runs the main job on it at the typical corner alone (trimmed fc, gain,
+function margin, noise and power, without the mismatch seeds). The second runs
+the tests: the measurement tests, the sizing check,
 `make layout` and `signoff run` on every configuration in `signoff/`.
 
 ```
@@ -143,7 +144,8 @@ python3 -m pip install -r requirements.txt && make
 make test
 ```
 
-`.ci/run` does the same for CI; the whole run takes about an hour on eight
+`.ci/run` runs both for CI, the main job first, so a broken main job fails CI
+as well. The whole run takes about an hour on eight
 cores, most of it in the 30 mismatch seeds of the extracted core. `make sizes`
 prints the sizes that `design/sizing.py` derives from the gm/ID tables beside
 those in `circuits/` and checks circuits/trim_bank.spice against its
