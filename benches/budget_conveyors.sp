@@ -20,10 +20,10 @@ vt0 t0 0 {vdd*(code-2*floor(code/2))}
 * ccii_pos with R1 on x and Rq and C1 on z, returned to in, as in integrator_lossy
 .subckt pos_bench in t3 t2 t1 t0 vdd ydrive=0 xdrive=0 zdrive=0
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy ys in dc 0 ac {ydrive}
 ry ys y {rsource}
-Xc y xc zc vbn vbp vbpc vdd 0 ccii_pos
+Xc y xc zc vbn vbpc vdd 0 ccii_pos
 ix in xc dc 0 ac {xdrive}
 vmx xc x dc 0
 XR1A x r1a 0 rppd w=4u l=4.89u b=0 ps=0.18u
@@ -42,10 +42,10 @@ XW2 z 0 cparasitic c=30f
 * in. C2 would then be shorted, and it is left out.
 .subckt neg_bench in t3 t2 t1 t0 vdd ydrive=0 xdrive=0 zdrive=0
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy ys in dc 0 ac {ydrive}
 ry ys y {rsource}
-Xc y xc zc vbn vbp vbpc vdd 0 ccii_neg
+Xc y xc zc vbn vbpc vdd 0 ccii_neg
 ix in xc dc 0 ac {xdrive}
 vmx xc x dc 0
 XR2A x r2a 0 rppd w=4u l=4.89u b=0 ps=0.18u
@@ -58,10 +58,10 @@ vmz zc in dc 0 ac {zdrive}
 * ccii_buffer with the 2 pF load on x
 .subckt buffer_bench in t3 t2 t1 t0 vdd ydrive=0 xdrive=0
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy ys in dc 0 ac {ydrive}
 ry ys y {rsource}
-Xc y xc vbn vbp vbpc vdd 0 ccii_buffer
+Xc y xc vbn vbpc vdd 0 ccii_buffer
 ix in xc dc 0 ac {xdrive}
 vmx xc x dc 0
 cload x 0 {cload}

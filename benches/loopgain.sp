@@ -22,7 +22,7 @@ vt3 t3 0 {vdd*floor(code/8)}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 
 * y held at the input level through the source impedance
 ry1 source y1 {rsource}
@@ -30,10 +30,10 @@ ry2 source y2 {rsource}
 ry3 source y3 {rsource}
 
 * each conveyor with its loads, as in the stability bench
-Xlossy in z1 y1 t3 t2 t1 t0 vbn vbp vbpc vdd 0 integrator_lossy
-Xintegrator in y2 z2 t3 t2 t1 t0 vbn vbp vbpc vdd 0 integrator
+Xlossy in z1 y1 t3 t2 t1 t0 vbn vbpc vdd 0 integrator_lossy
+Xintegrator in y2 z2 t3 t2 t1 t0 vbn vbpc vdd 0 integrator
 rhold z2 source 1meg
-Xbuffer y3 x3 vbn vbp vbpc vdd 0 ccii_buffer
+Xbuffer y3 x3 vbn vbpc vdd 0 ccii_buffer
 cload x3 0 {cload}
 
 .control

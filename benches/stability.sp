@@ -14,7 +14,7 @@ vt3 t3 0 {vdd*floor(code/8)}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 
 * y steps through the source impedance
 vstep step 0 pwl(0 {vin_dc} 100n {vin_dc} {100n+edge} {vin_dc+step})
@@ -23,10 +23,10 @@ rstep2 step y2 {rsource}
 rstep3 step y3 {rsource}
 
 * each conveyor with its loads; z2 is held at DC by a bench resistor
-Xlossy in z1 y1 t3 t2 t1 t0 vbn vbp vbpc vdd 0 integrator_lossy
-Xintegrator in y2 z2 t3 t2 t1 t0 vbn vbp vbpc vdd 0 integrator
+Xlossy in z1 y1 t3 t2 t1 t0 vbn vbpc vdd 0 integrator_lossy
+Xintegrator in y2 z2 t3 t2 t1 t0 vbn vbpc vdd 0 integrator
 rhold z2 source 1meg
-Xbuffer y3 x3 vbn vbp vbpc vdd 0 ccii_buffer
+Xbuffer y3 x3 vbn vbpc vdd 0 ccii_buffer
 cload x3 0 {cload}
 
 .control

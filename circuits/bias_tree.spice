@@ -1,6 +1,6 @@
 * bias_tree: gate lines from the 10 uA bench current
 
-.subckt bias_tree ibias vbn vbp vbpc vdd vss
+.subckt bias_tree ibias vbn vbpc vdd vss
 
 XD0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=1 $ 10 uA bench current, L 2 um
 

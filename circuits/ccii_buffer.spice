@@ -1,6 +1,6 @@
 * ccii_buffer: conveyor without z, compensated for the 2 pF load
 
-.subckt ccii_buffer y x vbn vbp vbpc vdd vss
+.subckt ccii_buffer y x vbn vbpc vdd vss
 
 * input pair in weak inversion, y side at one eighth of the x side
 XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 80 uA at 0.63 uA/um, weak inversion for gm into 2 pF

@@ -1,6 +1,6 @@
 * ccii_neg: mirror-feedback CCII- with a pmos z output
 
-.subckt ccii_neg y x z vbn vbp vbpc vdd vss
+.subckt ccii_neg y x z vbn vbpc vdd vss
 
 * input pair, y side at one eighth of the x side
 XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 160 uA at 1.25 uA/um, weak inversion for gm and a low r_x

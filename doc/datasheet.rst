@@ -53,8 +53,33 @@ Ports
      - 1.08 V to 1.32 V
      -
 
-The core's own ports are in, v2, t3 to t0, vbn, vbp, vbpc, vdd and vss, each
-labelled on metal at the edge of the drawn core.
+Each block's ports are listed below. The bias tree's PMOS line vbp feeds only
+its own copies (XP1, XP4) and is no port. The conveyors take their sinks from
+vbn and their PMOS cascodes from vbpc, and set their PMOS mirrors from their own
+diode T4, so none of them takes vbp. The core's ports are labelled on metal at
+the edge of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - bias_tree
+     - ibias vbn vbpc vdd vss
+     - ibias takes the 10 uA bench current; vbn and vbpc are gate lines
+   * - ccii_pos, ccii_neg
+     - y x z vbn vbpc vdd vss
+     - y high impedance, x low impedance, z current output
+   * - ccii_buffer
+     - y x vbn vbpc vdd vss
+     - x drives the 2 pF load
+   * - trim_bank
+     - common switched t3 t2 t1 t0 vss
+     - the switches sit on the switched side
+   * - filter_core
+     - in v2 t3 t2 t1 t0 vbn vbpc vdd vss
+     - the drawn block
 
 Operating conditions
 --------------------

@@ -9,9 +9,9 @@ vsource in 0 dc {vin_dc} ac 1
 * conveyor's own x voltage noise. Each bench has a bias tree of its own.
 .subckt pos_noise in vdd
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy y in dc 0
-Xc y x z vbn vbp vbpc vdd 0 ccii_pos
+Xc y x z vbn vbpc vdd 0 ccii_pos
 vz z in dc 0
 hy ny 0 vy 1
 hz nz 0 vz 1
@@ -19,9 +19,9 @@ hz nz 0 vz 1
 
 .subckt neg_noise in vdd
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy y in dc 0
-Xc y x z vbn vbp vbpc vdd 0 ccii_neg
+Xc y x z vbn vbpc vdd 0 ccii_neg
 vz z in dc 0
 hy ny 0 vy 1
 hz nz 0 vz 1
@@ -29,9 +29,9 @@ hz nz 0 vz 1
 
 .subckt buffer_noise in vdd
 iref vdd ibias {ibench}
-Xbias ibias vbn vbp vbpc vdd 0 bias_tree
+Xbias ibias vbn vbpc vdd 0 bias_tree
 vy y in dc 0
-Xc y x vbn vbp vbpc vdd 0 ccii_buffer
+Xc y x vbn vbpc vdd 0 ccii_buffer
 hy ny 0 vy 1
 .ends
 
