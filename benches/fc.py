@@ -14,6 +14,7 @@ def main():
     log = lowpass.ngspice(lowpass.deck("fc", code), "fc")
     record = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
     figures = measure.ac_figures(record.scale, record.vectors["v(out)"], at_frequency=1e6)
+    shape = measure.second_order_fit(record.scale, record.vectors["v(out)"])
     temperatures = lowpass.analysis_temperatures(log)
     folder = lowpass.environment("SIGNOFF_DIR")
     os.replace(f"{folder}/fc.txt", f"{folder}/fc_50.txt")
@@ -35,6 +36,8 @@ def main():
     lowpass.report("f3db_mhz", figures.f3db_hz / 1e6)
     lowpass.report("gain_1mhz_db", figures.gain_at_frequency_db)
     lowpass.report("peaking_db", figures.peaking_db)
+    lowpass.report("fitted_q", shape.q)
+    lowpass.report("fitted_f0_mhz", shape.f0_hz / 1e6)
     for ohms, value in drivers.items():
         lowpass.report(f"f3db_driver_{ohms}ohm_mhz", value / 1e6)
 

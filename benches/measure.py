@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 # With these two settings every wrdata file names its vectors, so a bench that
 # writes them in another order fails here instead of swapping figures.
@@ -38,6 +38,12 @@ class AcFigures(NamedTuple):
     f3db_hz: float
     gain_at_frequency_db: float
     peaking_db: float
+
+
+class SecondOrder(NamedTuple):
+    f0_hz: float
+    q: float
+    dc_gain_db: float
 
 
 class TrimFigures(NamedTuple):
@@ -300,6 +306,38 @@ def ac_figures(frequency, complex_gain, at_frequency=1e6):
     peaking_db = max(0.0, highest - dc_gain_db)
 
     return AcFigures(dc_gain_db, float(10**crossing), spot_db, peaking_db)
+
+
+# The fit stops at the -3 dB frequency. Above it the conveyors' poles and the
+# feedthrough zero near 40 MHz bend the response away from any second order.
+FIT_SPAN = 1.0
+
+
+def second_order_fit(frequency, complex_gain):
+    """Natural frequency, Q and DC gain of the second-order lowpass whose magnitude fits the sweep best.
+
+    The fit is a least-squares match in dB of the passband, from the start of
+    the sweep to the -3 dB frequency."""
+    frequency, gain = _sweep(frequency, complex_gain, "gain")
+    corner = ac_figures(frequency, gain).f3db_hz
+    used = frequency <= FIT_SPAN * corner
+    if np.count_nonzero(used) < 8:
+        raise MeasurementError(f"fewer than eight points below {corner:.4g} Hz")
+    points = frequency[used]
+    measured_db = 20 * np.log10(np.abs(gain[used]))
+
+    def residual(unknowns):
+        log_f0, log_q, dc_db = unknowns
+        x = points / 10**log_f0
+        model_db = dc_db - 10 * np.log10((1 - x**2) ** 2 + (x / 10**log_q) ** 2)
+        return model_db - measured_db
+
+    start = (math.log10(corner), math.log10(1 / math.sqrt(2)), float(measured_db[0]))
+    fit = least_squares(residual, start, x_scale=(0.1, 0.1, 1.0))
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.5:
+        raise MeasurementError(f"no second-order lowpass fits the sweep within 0.5 dB (worst {np.max(np.abs(fit.fun)):.3g} dB)")
+    log_f0, log_q, dc_db = fit.x
+    return SecondOrder(float(10**log_f0), float(10**log_q), float(dc_db))
 
 
 def _trim_frequencies(fc_by_code):

@@ -253,6 +253,40 @@ def test_ac_bad_sweep_fails():
         measure.ac_figures(SWEEP, gain)
 
 
+# second_order_fit
+
+@pytest.mark.parametrize("q", [0.6, 0.9])
+def test_second_order_fit_finds_q(q):
+    fit = measure.second_order_fit(SWEEP, second_order(SWEEP, fc=8e6, damping=1 / (2 * q), gain=0.9))
+    assert fit.q == pytest.approx(q, rel=1e-3)
+    assert fit.f0_hz == pytest.approx(8e6, rel=1e-3)
+    assert fit.dc_gain_db == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+
+
+def test_second_order_fit_ignores_a_far_pole():
+    response = second_order(SWEEP, damping=1 / (2 * 0.76)) / (1 + 1j * SWEEP / 400e6)
+    assert measure.second_order_fit(SWEEP, response).q == pytest.approx(0.76, rel=5e-3)
+
+
+def test_second_order_fit_needs_the_passband():
+    sparse = np.logspace(6.5, 8, 8)
+    with pytest.raises(MeasurementError):
+        measure.second_order_fit(sparse, second_order(sparse))
+
+
+def test_second_order_fit_refuses_a_shelf():
+    shelf = (1 + 1j * SWEEP / (0.5e6 / 0.75)) / (1 + 1j * SWEEP / 0.5e6)
+    with pytest.raises(MeasurementError):
+        measure.second_order_fit(SWEEP, second_order(SWEEP) * shelf)
+
+
+def test_second_order_fit_refuses_garbage():
+    response = second_order(SWEEP)
+    response[20] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.second_order_fit(SWEEP, response)
+
+
 # trim_figures and nearest_code
 
 STEP = 1.8 ** (1 / 15)
