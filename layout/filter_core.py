@@ -445,11 +445,9 @@ def draw_ccii_pos(library):
     trunk(cell, y_x, pair_tracks["y"][1], POS_HEIGHT - 0.19, list(pair_tracks["y"]) + [y_channel])
     trunk(cell, z_x, z_low, POS_HEIGHT - 0.19, [z_low] + sink_tracks["z"])
     trunk(cell, vbpc_x, vbpc_y, POS_HEIGHT - 0.19, [vbpc_y])
-    vbp_x = 80.0
-    trunk(cell, vbp_x, top_rail + 0.19, POS_HEIGHT - 0.19)
 
     # ports
-    pins = {"y": y_x, "x": x_x, "z": z_x, "vbn": vbn_x, "vbp": vbp_x, "vbpc": vbpc_x}
+    pins = {"y": y_x, "x": x_x, "z": z_x, "vbn": vbn_x, "vbpc": vbpc_x}
     for name, x in pins.items():
         pin(cell, name, M3, x - 0.19, top_rail + 0.6, x + 0.19, POS_HEIGHT)
     return cell, pins
@@ -679,7 +677,6 @@ NEG_PORTS = [
     ("vbpc", 78.0, ["cascode"]),
     ("vbn", 120.0, ["sink_a", "sink_b"]),
 ]
-VBP_X = 130.0
 
 
 def neg_devices():
@@ -762,8 +759,6 @@ def draw_ccii_neg(library):
     for net, x, names in NEG_PORTS:
         column(cell, net, x, [rows[name] for name in names], top)
         pins[net] = x
-    box(cell, M3, VBP_X - COLUMN_WIDTH / 2, top - 3.0, VBP_X + COLUMN_WIDTH / 2, top)
-    pins["vbp"] = VBP_X
 
     # buses, gate buses and rails, joined to the spines
     left, right = SPINES[0], SPINES[1] + SPINE_WIDTH
@@ -1306,16 +1301,17 @@ LEFT = 2.0
 GAP = 3.0
 
 # routing channel between the conveyors' top pins and the resistor row, tracks from the bottom;
-# vbp carries no current, so it parts the bias lines from v2
-CHANNEL = ("vbn", "vbpc", "vbp", "v2", "x2", "x1", "v1")
+# the empty slot keeps the bias lines a track further from v2
+SLOTS = ("vbn", "vbpc", None, "v2", "x2", "x1", "v1")
+CHANNEL = tuple(net for net in SLOTS if net)
 TRACK = 1.0
 TRACK_PITCH = 2.5
 RISER = 0.6
 CHANNEL_MARGIN = 2.0
 
-POS_NETS = {"y": "v2", "x": "x1", "z": "v1", "vbn": "vbn", "vbp": "vbp", "vbpc": "vbpc"}
-NEG_NETS = {"y": "v1", "x": "x2", "z": "v2", "vbn": "vbn", "vbp": "vbp", "vbpc": "vbpc"}
-BIAS = ("vbn", "vbp", "vbpc")
+POS_NETS = {"y": "v2", "x": "x1", "z": "v1", "vbn": "vbn", "vbpc": "vbpc"}
+NEG_NETS = {"y": "v1", "x": "x2", "z": "v2", "vbn": "vbn", "vbpc": "vbpc"}
+BIAS = ("vbn", "vbpc")
 
 VSS_STRAPS = (10.0, 45.0, 120.0)
 VDD_STRAPS = (0.5, 41.6, 82.8)
@@ -1352,7 +1348,7 @@ def draw_filter_core(library):
     pos_x = neg_x - GAP - pos_width
     pos_y = neg_height - pos_height
     channel = neg_height
-    track_y = {net: channel + CHANNEL_MARGIN + TRACK_PITCH * index for index, net in enumerate(CHANNEL)}
+    track_y = {net: channel + CHANNEL_MARGIN + TRACK_PITCH * index for index, net in enumerate(SLOTS) if net}
     passive_y = track_y[CHANNEL[-1]] + TRACK / 2 + 1.5 - south
     core.add(gdstk.Reference(pos, (pos_x, pos_y)))
     core.add(gdstk.Reference(neg, (neg_x, 0)))
