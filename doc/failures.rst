@@ -455,6 +455,28 @@ of the y step, so its overshoot reads 100 %. T2 of ccii_pos 1.25 and 1.5 times
 wider follows 90.05 % and 90.28 %, but lowers fc by 0.4 % and 0.6 % at tt and
 slow, which the 55 Ohm row cannot spare, so the row stays open.
 
+Crossing at slow, 1.08 V, 125 C (third pass)
+--------------------------------------------
+
+The 10 % shortfall of x1 was split with operating points of ccii_pos alone at
+slow, 1.08 V, 125 C, with a 20 mV step on y and x returned to 0.32 V through
+1.2 kOhm (a scratch deck, not kept). Unloaded, x follows 93.0 %; loaded,
+89.5 %. Two terms make up the unloaded 7 %. T2's drain sits on T4's diode and
+stays put while x rises, which costs gds/gm of T2 (5.0 %). T3's drain is the
+gate node, which rises with y while T4's drain stays put, which costs about
+2 % through T1. The rest is r_x (about 47 Ohm) against R1. A cascode on T2 or
+T3 has no headroom at 1.08 V (review of the conveyor rework, items 11 and 12),
+so only longer devices are left.
+
+A fourth attempt drew nothing and changed the schematic only: T1 and T2 at
+1.5 um and 1.5 times wider, and T3 to T6 at 0.52 um. x1 then follows 91.5 % and
+the row is met (signoff sim stability, slow_cold at 125 C, on the schematic),
+but the larger gate area adds excess phase. In the schematic configuration at
+slow_cold, peaking rises from 0.05 dB to 0.34 dB, fc at 125 C and 1.08 V falls
+to 9.377 MHz (limit 9.4), the 55 Ohm row to 9.299 MHz and the span to 1.669.
+It was not kept, and the row stays open. T1 and T2 at 2 um with the same width
+move into moderate inversion and follow less (89.3 % in the operating point).
+
 Passive corners crossed with transistor corners
 -----------------------------------------------
 
