@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/conveyor_lowpass.toml
 
-.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown step model-records psrr schematic-run layout
+.PHONY: all typical test unit sizes tables signoff crossings plots clean loopgain stability-runs noise-contributions bank-hot breakdown trim-headroom step model-records psrr schematic-run layout
 
 all: typical
 
@@ -98,6 +98,14 @@ breakdown: | build
 	@signoff sim $(MAIN) breakdown --corner tt,slow_cold,fast_hot -j 3 --out build/breakdown > build/breakdown.log 2>&1; \
 	status=$$?; for log in build/breakdown/spec/breakdown/*/command.log; do echo "$$log"; cat "$$log"; done; \
 	grep -E 'rror|failed' build/breakdown.log; exit $$status
+
+# the trim window split into the model's contributions, and the headroom over the swing at -40 C and 125 C, printed and not judged
+trim-headroom: | build
+	@signoff sim $(MAIN) trim_headroom --corner tt,slow_cold,fast_hot --samples 0 -j $(SIM_JOBS) --out build/trim_headroom > build/trim_headroom.log 2>&1; \
+	status=$$?; grep -E 'rror|failed' build/trim_headroom.log; \
+	$(PYTHON) model/trim_headroom_table.py $(foreach corner,tt slow_cold fast_hot,$(corner)=build/trim_headroom/spec/trim_headroom/$(corner)/command.log) \
+		> build/trim_headroom_table.txt || status=1; \
+	cat build/trim_headroom_table.txt; exit $$status
 
 # the model's 16-code sweeps and THD against amplitude and frequency at the three corners, recorded
 model-records: | build

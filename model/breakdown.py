@@ -59,11 +59,11 @@ def mismatch_header(seed):
     return text
 
 
-def at_point(run, vdd=None, nominal=False, seed=None):
+def at_point(run, vdd=None, nominal=False, seed=None, temp=None):
     # the model's benches read the header, so each point gets a header of its own
     folder = Path(lowpass.environment("SIGNOFF_DIR"))
-    path = folder / f"header_{vdd}_{int(nominal)}_{seed}.spice"
-    path.write_text(mismatch_header(seed) if seed else lowpass.header(vdd=vdd, nominal=nominal))
+    path = folder / f"header_{temp}_{vdd}_{int(nominal)}_{seed}.spice"
+    path.write_text(mismatch_header(seed) if seed else lowpass.header(temp=temp, vdd=vdd, nominal=nominal))
     saved = os.environ["SIGNOFF_HEADER"]
     os.environ["SIGNOFF_HEADER"] = str(path)
     try:
