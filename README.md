@@ -166,7 +166,7 @@ Longer runs are make targets outside CI, each writing its log in build/:
 | step | settling after full-scale input steps with 1 ns edges at the three corners |
 | crossings | the short benches at four crossings of the supply and temperature ranges and at slow process with bcs passives and fast process with wcs passives |
 | breakdown | the model's share of each conveyor parameter in fc's supply spread at the three corners, and in its mismatch spread over 30 seeds at tt |
-| trim-headroom | the trim span and largest step at 27 C and 1.2 V from the transistors and from the model with one contribution at a time, and the saturation margins of the integrator conveyors at the peak and trough of the 1 MHz swing at -40 C and 125 C, at the three corners, gathered into one table |
+| trim-headroom | the trim span and largest step at 27 C and 1.2 V from the transistors and from the model with each contribution switched off in turn, and the saturation margins of the integrator conveyors at the y and x peaks and troughs of the 1 MHz swing at -40 C and 125 C, at the three corners, gathered into one table |
 | loopgain | each conveyor's internal loop gain through a Tian probe in T2's drain |
 | stability-runs | the stability bench over 30 mismatch seeds at tt, and with 0.1 ns edges at the three corners |
 | noise-contributions | each device's share of the output noise at the three corners |
