@@ -509,3 +509,185 @@ slow, so both rows were missed. The bank of the second try is kept: it meets
 the step at every corner (4.46 % at slow) and covers the process corners with
 codes 2, 7 and 13, two codes from each end, while the span row stays open at
 1.655 at fast (signoff sim fc at 27 C and 1.2 V, extracted core).
+
+Trim window and headroom breakdown
+----------------------------------
+
+The trim and headroom bench splits the trim window of the extracted core into
+the model's contributions and reads the saturation margins of the integrator
+conveyors over the full-scale 1 MHz swing. The figures below come from
+make trim-headroom (signoff sim trim_headroom at tt, slow_cold and fast_hot,
+without mismatch, extracted core, commit a7b6164). The trim figures are read
+at the trim search's point, 27 C and 1.2 V, at every corner. Each "without" row
+is the whole model with one contribution switched off, and each share is the
+whole model less that row. The excess phase switches off the x, mirror and z
+poles together, the z ports taking r_z, c_z and g_z. The step ratio is the
+largest of the three corners' largest steps over the least of them.
+
+===========================================  =======  ==============  =============  =========  ================  ===============  ==========
+case                                         tt span  slow_cold span  fast_hot span  tt step %  slow_cold step %  fast_hot step %  step ratio
+===========================================  =======  ==============  =============  =========  ================  ===============  ==========
+transistors                                  1.6914   1.7088          1.6550         4.310      4.460             4.135            1.079
+model, all                                   1.7543   1.7600          1.7332         4.691      4.797             4.484            1.070
+model, MIM ratio alone                       1.6570   1.6570          1.6570         4.273      4.273             4.273            1.000
+without conveyors' excess phase              1.7922   1.7737          1.8115         5.154      5.062             5.233            1.034
+without x poles                              1.7633   1.7499          1.7736         4.911      4.860             4.924            1.013
+without mirror poles                         1.7458   1.7392          1.7467         4.790      4.783             4.737            1.011
+without z ports (r_z, c_z, g_z)              1.8137   1.8243          1.7822         4.938      5.098             4.665            1.093
+without x inductance                         1.7157   1.7132          1.7137         4.600      4.608             4.545            1.014
+without non-MIM capacitance on v1            1.7636   1.7640          1.7489         4.780      4.853             4.599            1.055
+without non-MIM capacitance on v2            1.7974   1.8101          1.7647         4.852      5.014             4.583            1.094
+without open bits' capacitance               1.7007   1.7128          1.6726         4.556      4.595             4.424            1.039
+without other conveyor parameters and nodes  1.6821   1.6939          1.6595         4.320      4.422             4.149            1.066
+===========================================  =======  ==============  =============  =========  ================  ===============  ==========
+
+============================================  =======  ==============  =============  =========  ================  ===============
+contribution                                  tt span  slow_cold span  fast_hot span  tt step %  slow_cold step %  fast_hot step %
+============================================  =======  ==============  =============  =========  ================  ===============
+share of conveyors' excess phase              -0.0379  -0.0137         -0.0782        -0.463     -0.264            -0.749
+share of x poles                              -0.0091  +0.0102         -0.0404        -0.220     -0.063            -0.440
+share of mirror poles                         +0.0085  +0.0208         -0.0134        -0.099     +0.014            -0.252
+share of z ports (r_z, c_z, g_z)              -0.0594  -0.0642         -0.0490        -0.247     -0.301            -0.181
+share of x inductance                         +0.0386  +0.0469         +0.0195        +0.091     +0.189            -0.061
+share of non-MIM capacitance on v1            -0.0093  -0.0039         -0.0156        -0.089     -0.056            -0.115
+share of non-MIM capacitance on v2            -0.0431  -0.0500         -0.0315        -0.161     -0.217            -0.099
+share of open bits' capacitance               +0.0535  +0.0473         +0.0607        +0.136     +0.203            +0.061
+share of other conveyor parameters and nodes  +0.0721  +0.0662         +0.0738        +0.371     +0.376            +0.335
+============================================  =======  ==============  =============  =========  ================  ===============
+
+The transistors give a step ratio of 1.079 and the whole model 1.070, while
+the MIM ratio alone gives 1.000. Switching off the x poles, the mirror poles
+or the x inductance alone brings the model's ratio to 1.011 to 1.014, the
+open bits' capacitance to 1.039 and the non-MIM capacitance on v1 to 1.055.
+Switching off the capacitance on v2 or the z ports raises it to 1.09. The ratio
+is therefore set by the conveyors' x port dynamics and not by the non-MIM
+capacitance alone. The x and mirror poles cut the largest step most at
+fast_hot (by 0.44 and 0.25 points), where the smaller bcs MIM places every
+code at a higher fc, and the x inductance raises it most at slow_cold (by 0.19
+points). Note that the model overstates the
+transistors' span by 0.05 to 0.08 and their step by 0.34 to 0.38 points, and
+that the shares do not add up, so they guide a change but do not budget it.
+
+The margins (vds - vdsat, mV) are read at each corner's own supply, at the
+sample of the last period where y or x is at its peak or trough. T19 shares
+its nets with I4 in the extraction and reads I4's margin.
+
+tt at 1.2 V:
+
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+device    -40 C y peak  -40 C y trough  -40 C x peak  -40 C x trough  125 C y peak  125 C y trough  125 C x peak  125 C x trough
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+pos T2    205.0         407.9           205.0         407.9           255.9         466.8           255.9         466.9
+pos T3    262.9         490.1           262.9         490.1           298.0         537.9           298.0         538.0
+pos T5C   349.1         350.8           349.1         350.8           455.3         458.0           455.3         458.0
+pos T6C   227.4         414.4           227.4         414.4           258.7         448.1           258.7         448.1
+pos I2    313.7         121.9           313.7         121.9           238.8         43.1            238.8         43.2
+neg T2    217.7         407.8           217.7         407.9           253.2         447.2           253.2         447.2
+neg T3    224.3         251.2           224.3         251.2           96.0          104.1           95.9          104.1
+neg T3P   -79.9         120.7           -79.9         120.8           20.4          236.2           20.4          236.2
+neg T5C   350.1         350.7           350.1         350.7           455.0         455.7           455.0         455.7
+neg T14C  217.4         412.9           217.4         413.0           263.2         462.6           263.0         462.6
+neg I3    358.8         165.0           358.8         165.0           300.7         103.5           300.7         103.5
+neg I4    322.7         117.9           322.8         117.9           232.5         22.2            232.6         22.1
+neg T19   322.7         117.9           322.8         117.9           232.5         22.2            232.6         22.1
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+
+========================================  =====  =====
+level                                     -40 C  125 C
+========================================  =====  =====
+pos y at its peak, V                      0.434  0.414
+pos g at the y peak, V                    0.832  0.740
+pos VGS1 at the y peak, mV                398.1  325.8
+pos VGS1 with the body on the source, mV  351.8  275.2
+pos body effect in VGS1, %                11.6   15.5
+neg y at its peak, V                      0.425  0.420
+neg g at the y peak, V                    0.819  0.743
+neg VGS1 at the y peak, mV                393.9  322.4
+neg VGS1 with the body on the source, mV  348.4  271.1
+neg body effect in VGS1, %                11.5   15.9
+========================================  =====  =====
+
+slow_cold at 1.08 V:
+
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+device    -40 C y peak  -40 C y trough  -40 C x peak  -40 C x trough  125 C y peak  125 C y trough  125 C x peak  125 C x trough
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+pos T2    34.0          244.1           34.0          244.1           76.8          293.1           76.8          293.1
+pos T3    89.7          325.6           89.7          325.6           117.8         364.8           117.8         364.8
+pos T5C   177.3         179.4           177.3         179.4           280.9         284.1           280.9         284.1
+pos T6C   84.9          272.4           84.9          272.4           111.8         301.6           111.8         301.6
+pos I2    318.1         124.2           318.1         124.2           245.8         48.6            245.8         48.6
+neg T2    66.9          254.6           66.8          254.6           95.3          288.5           95.3          288.6
+neg T3    115.1         268.9           115.1         268.9           86.0          130.9           85.9          130.9
+neg T3P   -213.6        -51.3           -213.6        -51.3           -141.9        55.5            -141.9        55.5
+neg T5C   179.9         180.3           179.9         180.3           283.1         283.6           283.0         283.6
+neg T14C  59.2          261.6           59.1          261.6           98.4          303.6           98.4          303.7
+neg I3    367.5         168.1           367.5         168.0           310.2         110.0           310.3         109.9
+neg I4    344.6         131.3           344.7         131.3           258.3         41.1            258.3         41.1
+neg T19   344.6         131.3           344.7         131.3           258.3         41.1            258.3         41.1
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+
+========================================  =====  =====
+level                                     -40 C  125 C
+========================================  =====  =====
+pos y at its peak, V                      0.454  0.438
+pos g at the y peak, V                    0.889  0.803
+pos VGS1 at the y peak, mV                434.9  364.9
+pos VGS1 with the body on the source, mV  386.6  311.8
+pos body effect in VGS1, %                11.1   14.6
+neg y at its peak, V                      0.427  0.425
+neg g at the y peak, V                    0.854  0.783
+neg VGS1 at the y peak, mV                427.0  357.8
+neg VGS1 with the body on the source, mV  381.2  305.9
+neg body effect in VGS1, %                10.7   14.5
+========================================  =====  =====
+
+fast_hot at 1.32 V:
+
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+device    -40 C y peak  -40 C y trough  -40 C x peak  -40 C x trough  125 C y peak  125 C y trough  125 C x peak  125 C x trough
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+pos T2    372.7         573.6           372.6         573.6           433.7         641.0           433.7         641.0
+pos T3    428.2         652.2           428.1         652.2           472.2         707.0           472.2         707.1
+pos T5C   523.9         525.5           523.9         525.5           629.7         632.1           629.7         632.1
+pos T6C   373.5         560.7           373.6         560.7           407.2         596.1           407.2         596.1
+pos I2    311.6         120.1           311.6         120.1           233.2         38.7            233.2         38.7
+neg T2    373.4         564.5           373.4         564.5           414.4         608.0           414.3         608.0
+neg T3    214.5         222.4           214.5         222.4           69.9          75.7            69.9          75.7
+neg T3P   90.5          299.3           90.4          299.3           200.8         416.4           200.8         416.5
+neg T5C   524.0         524.7           524.0         524.7           627.5         628.1           627.5         628.2
+neg T14C  374.4         567.2           374.4         567.3           426.1         621.2           426.0         621.3
+neg I3    354.8         162.0           354.8         162.0           292.7         97.3            292.8         97.3
+neg I4    308.2         106.6           308.2         106.5           211.9         6.0             211.9         6.0
+neg T19   308.2         106.6           308.2         106.5           211.9         6.0             211.9         6.0
+========  ============  ==============  ============  ==============  ============  ==============  ============  ==============
+
+========================================  =====  =====
+level                                     -40 C  125 C
+========================================  =====  =====
+pos y at its peak, V                      0.421  0.395
+pos g at the y peak, V                    0.783  0.683
+pos VGS1 at the y peak, mV                362.6  288.4
+pos VGS1 with the body on the source, mV  318.0  240.2
+pos body effect in VGS1, %                12.3   16.7
+neg y at its peak, V                      0.424  0.416
+neg g at the y peak, V                    0.783  0.704
+neg VGS1 at the y peak, mV                358.4  287.6
+neg VGS1 with the body on the source, mV  313.5  237.0
+neg body effect in VGS1, %                12.5   17.6
+========================================  =====  =====
+
+The least margin is that of T3P in ccii_neg at slow_cold: -214 mV at the y
+peak at -40 C, and it stays out of saturation at the trough (-51 mV) and at
+the y peak at 125 C (-142 mV). The gate node of ccii_neg reaches 0.854 V
+there, under the 0.86 V that the design review (Review of the conveyor
+rework, item 11) gives for T3 and T3P saturated together, so that bound alone
+does not saturate T3P. Apart from
+T3P, the least margins are the z sinks I4 and T19 of ccii_neg at the trough
+at 125 C (6.0 mV at fast_hot, 22 mV at tt, 41 mV at slow_cold) and T2 of
+ccii_pos at the y peak at slow_cold and -40 C (34 mV). T1's body effect is
+46 mV to 48 mV of VGS1 at slow_cold and -40 C, with the source at the y peak
+(0.43 V to 0.45 V), which is 11 % to 12 % of VGS1 at every corner at -40 C
+and 14 % to 18 % at 125 C. The x peaks and troughs fall on the y ones within
+0.2 mV, because x follows y at 1 MHz. The bench and its table are kept as a
+design tool, and no circuit was changed.

@@ -87,7 +87,7 @@ def table(header, rows):
 
 def trim_table(logs):
     corners = list(logs)
-    header = ["", *[f"{corner} span" for corner in corners], *[f"{corner} step %" for corner in corners], "step ratio"]
+    header = ["case", *[f"{corner} span" for corner in corners], *[f"{corner} step %" for corner in corners], "step ratio"]
 
     def line(text, span, step):
         steps = {corner: figure(logs, corner, step) for corner in corners}
@@ -99,7 +99,7 @@ def trim_table(logs):
     shares = [[f"share of {NAMES[name]}", *[f"{figure(logs, corner, f'share_{name}_span'):+.4f}" for corner in corners],
                *[f"{figure(logs, corner, f'share_{name}_step_pct'):+.3f}" for corner in corners]]
               for name in ("excess_phase",) + CONTRIBUTIONS]
-    return "\n\n".join([table(header, rows), table(header[:-1], shares)])
+    return "\n\n".join([table(header, rows), table(["contribution", *header[1:-1]], shares)])
 
 
 def headroom_table(logs, corner):
