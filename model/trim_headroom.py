@@ -21,7 +21,7 @@ BITS = 4
 # bit nodes of each bank in the extraction
 BANK_NETS = {"c1": "xlossy_xc1_n", "c2": "xintegrator_xc2_n"}
 
-# the contributions; every conveyor parameter and node not named is "other"
+# contributions, with every conveyor parameter and node not named under "other"
 CONVEYOR_GROUPS = {
     "x_pole": ("x_pole_hz",),
     "mirror_pole": ("mirror_pole_hz",),
@@ -33,7 +33,7 @@ CONTRIBUTIONS = EXCESS_PHASE + ("x_inductance", "v1", "v2", "bit_nodes", "other"
 VARIANTS = ("all", "mim", "excess_phase") + CONTRIBUTIONS
 SHUNT_OWNERS = {"c_in": "other", "c_x1": "other", "c_z1": "v1", "c_x2": "other", "c_z2": "v2"}
 
-# the headroom table's devices and the net on each conveyor's y
+# headroom table's devices, nets and points
 HEADROOM_DEVICES = {
     "pos": ("xt2", "xt3", "xt5c", "xt6c", "xi2"),
     "neg": ("xt2", "xt3", "xt3p", "xt5c", "xt14c", "xi3", "xi4", "xt19"),
@@ -45,6 +45,8 @@ TEMPERATURES = (-40, 125)
 TONE = "1e6"
 SIDES = ("y", "x")
 POINTS = ("y_peak", "y_trough", "x_peak", "x_trough")
+
+# a cascode that the netlist may no longer hold, dropped with a note
 OPTIONAL = {("neg", "xt3p")}
 
 
