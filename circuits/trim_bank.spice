@@ -1,4 +1,4 @@
-* trim_bank: fixed mim and four mim bits with nmos switches, written by design/trim_bank.py
+* trim_bank: fixed mim and four mim bits with nmos switches, common on the top plate, written by design/trim_bank.py
 
 .subckt trim_bank common switched t3 t2 t1 t0 vss
 

@@ -1,4 +1,4 @@
-"""Writes circuits/trim_bank.spice: the fixed part and the four bits as MIM units."""
+"""Writes circuits/trim_bank.spice and circuits/trim_bank_grounded.spice: the fixed part and the four bits as MIM units."""
 import math
 import sys
 from pathlib import Path
@@ -16,6 +16,13 @@ FIXED_WEIGHT = 23.7
 BIT_WEIGHTS = (1.0, 2.035, 4.097, 8.45)
 SWITCHES = ((20, 2), (40, 4), (80, 8), (140, 14))
 
+# A lone least-bit unit extracts 3.7 fF from its bottom plate (MINUS, Metal5)
+# to the substrate and 2.2 fF from its top plate (PLUS), so each bank puts its
+# driven or grounded node on the bottom plate. C1 has in on the switched side
+# and keeps common on the top plate. C2 has vss as common and puts it on the
+# bottom plate.
+CELLS = {"trim_bank": "top", "trim_bank_grounded": "bottom"}
+
 
 def side(bit):
     return round(LSB_SIDE_UM * math.sqrt(BIT_WEIGHTS[bit] / 2**bit), 2)
@@ -24,24 +31,29 @@ def side(bit):
 FIXED_SIDE_UM = round(LSB_SIDE_UM * math.sqrt(FIXED_WEIGHT / FIXED_UNITS), 2)
 
 
-def netlist():
-    lines = ["* trim_bank: fixed mim and four mim bits with nmos switches, written by design/trim_bank.py", "",
-             ".subckt trim_bank common switched t3 t2 t1 t0 vss", "",
+def netlist(cell="trim_bank"):
+    def unit(name, node, unit_side):
+        plates = ("common", node) if CELLS[cell] == "top" else (node, "common")
+        return f"{name} {plates[0]} {plates[1]} cap_cmim w={unit_side}u l={unit_side}u"
+
+    lines = [f"* {cell}: fixed mim and four mim bits with nmos switches, common on the {CELLS[cell]} plate,"
+             " written by design/trim_bank.py", "",
+             f".subckt {cell} common switched t3 t2 t1 t0 vss", "",
              "* each switch keeps R_on C under 1 % of 1/(2 pi 10 MHz) at slow, 1.08 V, -40 C", "",
              f"* fixed part, {FIXED_UNITS} units of {FIXED_WEIGHT / FIXED_UNITS:.3f} least bit"]
-    lines += [f"XC0_{unit} common switched cap_cmim w={FIXED_SIDE_UM}u l={FIXED_SIDE_UM}u"
-              for unit in range(1, FIXED_UNITS + 1)]
+    lines += [unit(f"XC0_{index}", "switched", FIXED_SIDE_UM) for index in range(1, FIXED_UNITS + 1)]
     for bit, (width, fingers) in enumerate(SWITCHES):
         lines += ["", f"* bit {bit}"]
-        lines += [f"XC{bit + 1}_{unit} common n{bit} cap_cmim w={side(bit)}u l={side(bit)}u"
-                  for unit in range(1, 2**bit + 1)]
+        lines += [unit(f"XC{bit + 1}_{index}", f"n{bit}", side(bit)) for index in range(1, 2**bit + 1)]
         lines.append(f"XS{bit} n{bit} t{bit} switched vss sg13_lv_nmos w={width}u l=0.13u ng={fingers}")
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent.parent / "circuits" / "trim_bank.spice"
+    folder = Path(__file__).resolve().parent.parent / "circuits"
+    targets = {cell: folder / f"{cell}.spice" for cell in CELLS}
     if sys.argv[1:] == ["--check"]:
-        sys.exit(0 if target.read_text() == netlist() else 1)
-    target.write_text(netlist())
+        sys.exit(0 if all(target.read_text() == netlist(cell) for cell, target in targets.items()) else 1)
+    for cell, target in targets.items():
+        target.write_text(netlist(cell))

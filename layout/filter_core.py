@@ -809,8 +809,10 @@ CHAINS = {"R1": ("x1", "r1a", "r1b", "in"), "R2": ("x2", "r2a", "r2b", "in"), "R
 FIRST_HEAD = {"R1": "bottom", "R2": "bottom", "Rq": "top"}
 EXITS = {"top": ("v1", "in"), "bottom": ("x1", "x2")}
 
-# array geometry: rows from the bottom, A = C1 (common v1), B = C2 (common vss)
+# array geometry: rows from the bottom, A = C1 (common v1 on the top plates), B = C2 (common vss on the
+# bottom plates, so v2 and its bit nodes reach the channel through a top-metal tab and a metal5 pad)
 ROWS = "ABBAABBA"
+GROUNDED = "B"
 BANK_COLUMNS = 10
 PLATE = DUMMY_SIDE + 1.2
 COLUMN_GAP = 2.4
@@ -821,6 +823,8 @@ BANK_TRACK = 1.0
 BANK_TRACK_PITCH = 2.0
 BUS_PITCH = 3.0
 PLATE_SPACE = 0.6
+LANDING = 1.8
+PAD = 1.0
 TM1_SPACE = 1.64
 
 # sites of the bits; every other site of a bank's rows takes its fixed part
@@ -944,6 +948,10 @@ def draw_banks(library):
         used.setdefault(channel_of(row), set()).add(key)
     slots = {k: [n for n in order if n in used.get(k, ())] for k in range(-1, rows)}
     counts = {k: max(len(slots[k]), len(slots[rows - 2 - k])) for k in slots}
+    grounded = {channel_of(row) for row in range(rows) if ROWS[row] == GROUNDED}
+
+    def margin(k):
+        return PLATE_SPACE + (LANDING if k in grounded or rows - 2 - k in grounded else 0)
 
     # site corners
     xs = [0.0]
@@ -953,13 +961,13 @@ def draw_banks(library):
     ys = [0.0]
     for k in range(-1, rows):
         n = counts[k]
-        width = 2 * PLATE_SPACE + n * BANK_TRACK + (n - 1) * (BANK_TRACK_PITCH - BANK_TRACK) if n else MIXED_GAP
+        width = 2 * margin(k) + n * BANK_TRACK + (n - 1) * (BANK_TRACK_PITCH - BANK_TRACK) if n else MIXED_GAP
         ys.append(ys[-1] + PLATE + width)
     x = {c: xs[c + 1] for c in range(-1, BANK_COLUMNS + 1)}
     y = {r: ys[r + 1] for r in range(-1, rows + 1)}
 
     def track_y(k, net):
-        bottom = y[k] + PLATE + PLATE_SPACE + slots[k].index(net) * BANK_TRACK_PITCH
+        bottom = y[k] + PLATE + margin(k) + slots[k].index(net) * BANK_TRACK_PITCH
         return bottom, bottom + BANK_TRACK
 
     def tm1_band(row):
@@ -993,17 +1001,28 @@ def draw_banks(library):
         _, mim_y, side = origin[(row, column)]
         edge = mim_y - 0.6 if below else mim_y + side + 0.6
         inner = edge + (0.5 if below else -0.5)
+        if bank == GROUNDED:
+            outward = -1 if below else 1
+            near, far = edge + outward * PLATE_SPACE, edge + outward * (PLATE_SPACE + PAD)
+            centre = (near + far) / 2
+            plate = mim_y + 1.0 if below else mim_y + side - 1.0
+            box(cell, M5, stub - PAD / 2, near, stub + PAD / 2, far)
+            box(cell, TM1, stub - 0.82, plate, stub + 0.82, centre + outward * 0.63)
+            square(cell, VIA[(M5, TM1)], stub, centre, 0.42)
+            edge, inner = far, near
         box(cell, M4, stub - 0.4, inner, stub + 0.4, bottom if below else top)
         via_fill(cell, VIA[(M4, M5)], stub - 0.4, edge, stub + 0.4, inner)
         via_fill(cell, VIA[(M4, M5)], stub - 0.4, bottom, stub + 0.4, top)
         span = extent.setdefault((bank, k, key), [stub - 0.4, stub + 0.4])
         span[0], span[1] = min(span[0], stub - 0.4), max(span[1], stub + 0.4)
 
-    # top plate straps
+    # common straps: top plates of C1, bottom plates of C2 out to the ring's dummies
     for row in range(rows):
         low, high = tm1_band(row)
-        first = -1 if ROWS[row] == "B" else 0
-        for column in range(first, BANK_COLUMNS - 1):
+        if ROWS[row] == GROUNDED:
+            box(cell, M5, x[-1] + PLATE / 2, low, x[BANK_COLUMNS - 1] + PLATE / 2, high)
+            continue
+        for column in range(BANK_COLUMNS - 1):
             box(cell, TM1, tm1[(row, column)][2] - 1.0, low, tm1[(row, column + 1)][0] + 1.0, high)
     bus_left = max(tm1[(row, BANK_COLUMNS - 1)][2] for row in range(-1, rows + 1)) + TM1_SPACE
     bus_right = min(tm1[(row, BANK_COLUMNS)][0] for row in range(-1, rows + 1)) - TM1_SPACE
@@ -1271,23 +1290,32 @@ def draw_passives(library):
 
 def check_circuits(root):
     # the constants above against the circuits as they stand
-    caps, switches, resistors = {}, {}, set()
-    for name in ("trim_bank", "integrator_lossy", "integrator"):
+    caps, switches, resistors, banks = {}, {}, set(), {}
+    for name in ("trim_bank", "trim_bank_grounded", "integrator_lossy", "integrator"):
         for line in open(os.path.join(root, "circuits", name + ".spice")):
             words = line.split("$")[0].split()
             params = dict(word.split("=") for word in words if "=" in word)
             if "cap_cmim" in words:
-                caps.setdefault(words[2], []).append((params["w"], params["l"]))
+                plates = tuple(words[1:3]) if name == "trim_bank" else tuple(words[2:0:-1])
+                if plates[0] != "common":
+                    raise SystemExit("%s has %s with common on the wrong plate" % (name, words[0]))
+                caps.setdefault(name, {}).setdefault(plates[1], []).append((params["w"], params["l"]))
             elif "sg13_lv_nmos" in words:
-                switches[words[1]] = (params["w"], params["l"], params["ng"])
+                switches[(name, words[1])] = (params["w"], params["l"], params["ng"])
             elif "rppd" in words:
                 resistors.add((words[1], words[2], params["w"], params["l"]))
+            elif words and words[-1].startswith("trim_bank"):
+                banks[words[0]] = words[-1]
+    if banks != {"XC1": "trim_bank", "XC2": "trim_bank_grounded"}:
+        raise SystemExit("the banks are drawn as C1 in trim_bank and C2 in trim_bank_grounded, not %s" % banks)
     wanted = {"switched": [("%gu" % FIXED_SIDE,) * 2] * FIXED_UNITS}
     for bit in range(4):
         wanted["n%d" % bit] = [("%gu" % BIT_SIDES[bit],) * 2] * BIT_UNITS[bit]
-        if switches.get("n%d" % bit) != ("%gu" % SWITCH_WIDTH[bit], "%gu" % SWITCH_LENGTH, str(SWITCH_FINGERS[bit])):
-            raise SystemExit("switch of n%d differs from the circuit: %s" % (bit, switches.get("n%d" % bit)))
-    if caps != wanted:
+        for name in ("trim_bank", "trim_bank_grounded"):
+            found = switches.get((name, "n%d" % bit))
+            if found != ("%gu" % SWITCH_WIDTH[bit], "%gu" % SWITCH_LENGTH, str(SWITCH_FINGERS[bit])):
+                raise SystemExit("switch of n%d in %s differs from the circuit: %s" % (bit, name, found))
+    if caps != {"trim_bank": wanted, "trim_bank_grounded": wanted}:
         raise SystemExit("trim bank units differ from the circuit")
     chains = {(a, b, "%gu" % RES_WIDTH, "%gu" % RES_LENGTH) for nodes in CHAINS.values() for a, b in zip(nodes, nodes[1:])}
     if resistors != chains:

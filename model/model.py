@@ -27,7 +27,7 @@ NOISE_BAND_HZ = (100e3, 20e6)
 FILTER_CELL = "conveyor_lowpass"
 SCHEMATIC_CELL = "conveyor_lowpass_schematic"
 CONVEYOR_CELLS = {"ccii_pos": "pos", "ccii_neg": "neg", "ccii_buffer": "buffer"}
-PASSIVE_CELLS = {"rppd", "cparasitic", "trim_bank"}
+PASSIVE_CELLS = {"rppd", "cparasitic", "trim_bank", "trim_bank_grounded"}
 BIAS_CELLS = {"bias_tree"}
 TRIM_PINS = ("t3", "t2", "t1", "t0")
 GROUND = "vss"
@@ -37,7 +37,7 @@ ROLES = {
     ("rppd", frozenset({"z1", "in"})): "rq",
     ("rppd", frozenset({"x2", "in"})): "r2",
     ("trim_bank", frozenset({"z1", "in"})): "c1",
-    ("trim_bank", frozenset({"z2"})): "c2",
+    ("trim_bank_grounded", frozenset({"z2"})): "c2",
 }
 SHUNTS = {"in": "c_in", "x1": "c_x1", "z1": "c_z1", "x2": "c_x2", "z2": "c_z2"}
 EXTRACTED_NETS = {"in": "in", "x1": "xlossy_x1", "z1": "v1", "x2": "xintegrator_x2", "z2": "v2"}

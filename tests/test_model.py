@@ -565,7 +565,8 @@ def test_the_model_reads_the_schematic_copy_without_loads(tmp_path, monkeypatch)
     netlist.write_text(".subckt filter_core in v2 t3 t2 t1 t0 vbn vbp vbpc vdd vss\nX0 vss v2 cap_cmim l=1u w=1u\n"
                        "Cw0 v1 vss 1e-13\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    texts = [(ROOT / "circuits" / f"{cell}.spice").read_text() for cell in ("ccii_pos", "ccii_neg", "ccii_buffer", "trim_bank")]
+    texts = [(ROOT / "circuits" / f"{cell}.spice").read_text() for cell in ("ccii_pos", "ccii_neg", "ccii_buffer", "trim_bank",
+                                                                              "trim_bank_grounded")]
     circuit = model.filter_circuit(budget_model.read_subcircuits(*texts, lowpass.schematic_core(wires=False)), model.SCHEMATIC_CELL)
     assert circuit.nodes["z1"] == "xcore.v1"
     with pytest.raises(ModelError):
