@@ -819,7 +819,7 @@ COLUMN_GAP = 2.4
 BUS_GAP = 4.2
 MIXED_GAP = 2.0
 SHIELD = 0.8
-BANK_TRACK = 1.0
+BANK_TRACK = 0.5
 BANK_TRACK_PITCH = 2.0
 BUS_PITCH = 3.0
 PLATE_SPACE = 0.6
@@ -1136,14 +1136,10 @@ def draw_banks(library):
                 low = edge_y
                 stack(cell, M3, M4, x0, edge_y, x1, edge_y + 1.5)
                 pins["in"] = port(cell, "in", M3, x0, edge_y, x1, edge_y + 1.5)
+            if bank == "B" and key == "switched":
+                low = edge_y
+                pins["v2"] = port(cell, "v2", M4, x0, edge_y, x1, edge_y + 1.0)
             box(cell, M4, x0, low, x1, max(levels) + 0.3)
-
-    # v2 to the west edge, above the switches
-    level = sum(track_y(max(k for bank, k, key in extent if bank == "B"), "switched")) / 2
-    x0, x1 = bus_x("B", "switched")
-    box(cell, M3, west, level - 0.5, x1, level + 0.5)
-    via_fill(cell, VIA[(M3, M4)], x0, level - 0.5, x1, level + 0.5)
-    pins["v2"] = port(cell, "v2", M3, west, level - 0.5, west + 1.0, level + 0.5)
 
     # v1 down to the south edge
     box(cell, TM1, bus_left, edge_y, bus_right, y[rows - 1] + PLATE)
@@ -1404,12 +1400,10 @@ def draw_filter_core(library):
     box(core, M4, x - 0.5, track_y["v1"] - TRACK / 2, x + 0.5, passive_y + bank_south - 3.0)
     reach["v1"].append(x)
 
-    # v2 from the west edge of the banks down the left side
-    x, y = placed["v2"]
-    box(core, M3, 0, y - 0.5, x, y + 0.5)
-    box(core, M3, 0, track_y["v2"], TRACK, y + 0.5)
-    landing(core, TRACK / 2, track_y["v2"])
-    reach["v2"].append(TRACK / 2)
+    # v2 drops on metal4 from its bus beside the banks, west of the conveyors' tracks
+    x, _ = placed["v2"]
+    box(core, M4, x - 0.5, track_y["v2"] - TRACK / 2, x + 0.5, passive_y + bank_south + 1.0)
+    reach["v2"].append(x)
 
     # tracks, the bias nets out to the west edge
     for net in CHANNEL:
@@ -1435,7 +1429,8 @@ def draw_filter_core(library):
     for name in ("in", "t3", "t2", "t1", "t0"):
         x, y = placed[name]
         port(core, name, M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    port(core, "v2", M3, 0, track_y["v2"] + 1.0, TRACK, track_y["v2"] + 2.0)
+    x, _ = placed["v2"]
+    port(core, "v2", M4, x - 0.5, track_y["v2"] - TRACK / 2, x + 0.5, track_y["v2"] + TRACK / 2)
     for name in BIAS:
         y = track_y[name]
         port(core, name, M4, 0, y - TRACK / 2, TRACK, y + TRACK / 2)
