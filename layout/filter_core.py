@@ -826,6 +826,7 @@ PLATE_SPACE = 0.6
 LANDING = 1.8
 PAD = 1.0
 TM1_SPACE = 1.64
+STRAP_HALF = 1.0
 
 # sites of the bits; every other site of a bank's rows takes its fixed part
 PLACEMENT = {
@@ -972,7 +973,7 @@ def draw_banks(library):
 
     def tm1_band(row):
         middle = y[row] + PLATE / 2
-        return middle - 3.0, middle + 3.0
+        return middle - STRAP_HALF, middle + STRAP_HALF
 
     # units and dummies, each centred on its site
     ring = [(r, c) for r in range(-1, rows + 1) for c in range(-1, BANK_COLUMNS + 1)
