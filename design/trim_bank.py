@@ -7,13 +7,13 @@ FIXED_UNITS = 25
 LSB_SIDE_UM = 15.19
 
 # The fixed units are a little smaller than the least bit's, which sets the
-# fixed part to 23.7 least bits while every unit keeps its own site.
-FIXED_WEIGHT = 23.7
+# fixed part to 22.66 least bits while every unit keeps its own site.
+FIXED_WEIGHT = 22.66
 
 # Each bit exceeds twice the one below by the largest step, so every code step
 # is about the same fraction of the total and the span grows for a given step.
 # The upper bits are trimmed for the wiring on the bit nodes of the drawn core.
-BIT_WEIGHTS = (1.0, 2.035, 4.097, 8.45)
+BIT_WEIGHTS = (1.0, 2.015, 4.08, 8.39)
 SWITCHES = ((20, 2), (40, 4), (80, 8), (140, 14))
 
 # A lone least-bit unit extracts 3.7 fF from its bottom plate (MINUS, Metal5)
