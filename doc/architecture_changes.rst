@@ -91,18 +91,20 @@ Trim
 ----
 
 The bank keeps the binary code, built for the drawn core from MIM units in one
-array. The fixed part is 25 units of 14.79 um (23.7 least bits, 8.2 pF), and
-bit k is 2^k units of its own side (15.19, 15.32, 15.37 and 15.61 um),
-weights of 1 : 2.035 : 4.097 : 8.45. Each bit exceeds twice the one below by
+array. The fixed part is 25 units of 14.46 um (22.66 least bits, 7.8 pF), and
+bit k is 2^k units of its own side (15.19, 15.25, 15.34 and 15.56 um),
+weights of 1 : 2.015 : 4.08 : 8.39. Each bit exceeds twice the one below by
 about the largest step, so the code steps are an even fraction of the total;
 the upper bits are a little lighter than that because the wiring of the bit
 nodes adds to them in the drawn core. Units of one bit match each other, and
 the two banks share every unit size, so C1 and C2 track at every code.
-design/trim_bank.py writes the bank, and the layout reads the same counts and
-sides. No phase-lead resistor is fitted. The code at 27 C and 1.2 V is 2 at
-slow, 7 at typical and 13 at fast on the extracted core. On that core the
-largest step is 4.46 % and the span 1.655 at fast, short of 1.6667 (failure
-log).
+design/trim_bank.py writes both banks, and the layout reads the same counts and
+sides. C2 is its own cell (trim_bank_grounded) with vss on the bottom plates
+and v2 and the bit nodes on the top plates, because a unit's bottom plate
+carries 3.72 fF to the substrate and its top plate 2.16 fF. No phase-lead
+resistor is fitted. The code at 27 C and 1.2 V is 3 at slow and 14 at fast on
+the extracted core. On that core the largest step is 4.49 % at slow and the
+span 1.668 at fast (failure log).
 
 R1 and R2 are three units of one rppd strip (4 um by 4.89 um, 335 Ohm) and Rq
 is two, so the resistors match in one interdigitated row. Rq is therefore two

@@ -94,12 +94,13 @@ Trim
 
 The code is chosen once per part at 27 C and 1.2 V with a 50 Ohm source, as the
 code whose cutoff is nearest to 10.15 MHz, and then held. Each bank is built
-from MIM units in one array: a fixed part of 25 units of 14.79 um (23.7 least
-bits) and bits of 1, 2, 4 and 8 units of 15.19, 15.32, 15.37 and 15.61 um,
-weights of 1 : 2.035 : 4.097 : 8.45. The upper bits are lighter than the fixed
+from MIM units in one array: a fixed part of 25 units of 14.46 um (22.66 least
+bits) and bits of 1, 2, 4 and 8 units of 15.19, 15.25, 15.34 and 15.56 um,
+weights of 1 : 2.015 : 4.08 : 8.39. The upper bits are lighter than the fixed
 part's scale would make them, because the wiring of the bit nodes adds to them
-in the drawn core. The codes are 7 at typical, 2 at slow and 13 at fast on
-both the schematic and the extracted core.
+in the drawn core. C1 has v1 on the top plates, and C2 has vss on the bottom
+plates, so that neither v1 nor v2 carries the bottom plates' substrate
+capacitance. The codes on the extracted core are 3 at slow and 14 at fast.
 
 .. image:: trim.png
 

@@ -509,3 +509,114 @@ slow, so both rows were missed. The bank of the second try is kept: it meets
 the step at every corner (4.46 % at slow) and covers the process corners with
 codes 2, 7 and 13, two codes from each end, while the span row stays open at
 1.655 at fast (signoff sim fc at 27 C and 1.2 V, extracted core).
+
+Wiring capacitance of v1 and v2
+-------------------------------
+
+C2 had vss on the top plates and v2 and its bit nodes on the bottom plates. A
+lone least-bit unit, drawn by the kit's cell and extracted with the sign-off's
+Magic commands, gives 3.72 fF from the bottom plate (MINUS, Metal5) to the
+substrate, 2.16 fF from the top plate (PLUS, through Vmim to TopMetal1) and
+1.18 fF between the plates. C2 became its own cell (trim_bank_grounded) with
+vss on the bottom plates, and v2 and the bit nodes reach the channel tracks
+through a TopMetal1 tab and a Metal5 pad. C1 keeps v1 on the top plates. Then
+v2 was dropped on Metal4 straight from its bus beside the array to the
+conveyors' channel (it ran to the west edge and down the side before), the
+banks' Metal5 tracks were narrowed from 1.0 um to 0.5 um at the same pitch,
+and the rows' top-plate straps from 6 um to 2 um.
+
+The capacitance of each net below is the sum of the extraction's capacitors
+on it, in fF, from the netlist of `signoff run signoff/filter_core.toml`
+(`python3 layout/net_capacitance.py build/signoff/filter_core/netlists/filter_core.spice NET`).
+The C2 bits are xintegrator_xc2_n0 to n3 and the C1 bits xlossy_xc1_n0 to n3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - v1 (to vss)
+     - v2 (to vss)
+     - C2 bits 0 to 3
+     - C1 bits 0 to 3
+   * - Before
+     - 274.2 (127.6)
+     - 346.3 (198.9)
+     - 29.0, 61.2, 88.4, 123.6
+     - 30.2, 40.6, 64.0, 100.6
+   * - C2 on its bottom plates
+     - 274.9 (107.3)
+     - 301.6 (151.2)
+     - 27.1, 56.7, 79.1, 99.2
+     - 30.2, 40.6, 64.0, 100.5
+   * - v2 drop, narrow tracks
+     - 274.2 (109.3)
+     - 279.8 (138.0)
+     - 22.6, 46.5, 66.8, 90.2
+     - 24.8, 34.7, 57.3, 95.2
+   * - Narrow straps
+     - 263.8 (109.3)
+     - 277.3 (135.4)
+     - 22.4, 46.2, 66.1, 89.1
+     - 24.6, 34.2, 56.3, 93.1
+   * - Refitted bank
+     - 266.0 (108.9)
+     - 279.8 (137.9)
+     - 22.4, 46.2, 66.2, 89.2
+     - 24.6, 34.1, 56.4, 92.8
+
+Extractions of single blocks with the same commands put about 79 fF of each
+of v1 and v2 inside the conveyors, and 17 fF of v1 and 35 fF of v2 in the
+routes before the v2 drop. Most of the rest sits in the banks: the top plates' own 3.3 fF a unit, the adjacent
+channel tracks, and the drain and source fingers of the switches (about 20 fF
+from n3 to v2 in C2). Wider gaps between the units or between the rows of the
+two banks changed v2 by under 3 fF. The coupling from v1 to v2 rose from
+3.2 fF to 15.6 fF, because C2's top plates now face C1's across the gaps
+between the banks' rows.
+
+The cut hardly moved the trim. core_trim_span at fast was 1.6559, 1.6553,
+1.6565 and 1.6564 over the four layouts, and the fc bench at each corner's
+own point (`signoff sim signoff/conveyor_lowpass.toml fc --corner fast_hot
+--at temp=125 --at vdd=1.32 -j 1 --samples 0`, and slow_cold at -40 C and
+1.08 V) gave a span of 1.6556 at fast and a largest step of 4.43 % at slow
+(4.15 % at fast), so the corners' largest steps differ by a factor of 1.068
+(1.080 before). The bank was then refitted, three times, from the measured
+steps of each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank (fixed; bits 1 to 3)
+     - Span, fast_hot
+     - Step, fast_hot
+     - Span, slow_cold
+     - Step, slow_cold
+   * - 23.7; 2.035, 4.097, 8.45
+     - 1.6556
+     - 4.15 %
+     - 1.7106
+     - 4.43 %
+   * - 22.95; 2.015, 4.08, 8.41
+     - 1.6638
+     - 4.18 %
+     - 1.7254
+     - 4.47 %
+   * - 22.75; 2.015, 4.08, 8.39
+     - 1.6662
+     - 4.17 %
+     - 1.7295
+     - 4.48 %
+   * - 22.66; 2.015, 4.08, 8.39
+     - 1.6676
+     - 4.17 %
+     - 1.7319
+     - 4.49 %
+
+The second refit's slow_cold run stopped when the operating point of the
+45 Ohm driver's run failed (timestep too small), so its slow figures were
+computed from that run's 16 search sweeps with the bench's own measurement.
+The third refit is kept: it meets the span at fast and the step at slow, with
+0.05 % and 0.013 % to spare, and core_trim_span is 1.6687 at fast, 1.7112 at
+tt and 1.7327 at slow. The fitted Q is 0.770 at fast_hot and 0.657 at
+slow_cold. The aim of a span of 1.675 at a step of 4.45 % is not reached.
+The span at fast and the largest step at slow rise together as the fixed part
+shrinks, and the corners' largest steps now differ by a factor of 1.075.
