@@ -102,8 +102,8 @@ design/trim_bank.py writes both banks, and the layout reads the same counts and
 sides. C2 is its own cell (trim_bank_grounded) with vss on the bottom plates
 and v2 and the bit nodes on the top plates, because a unit's bottom plate
 carries 3.72 fF to the substrate and its top plate 2.16 fF. No phase-lead
-resistor is fitted. The code at 27 C and 1.2 V is 3 at slow and 14 at fast on
-the extracted core. On that core the largest step is 4.49 % at slow and the
+resistor is fitted. The code at 27 C and 1.2 V is 3 at slow, 8 at typical and
+14 at fast on the extracted core. On that core the largest step is 4.49 % at slow and the
 span 1.668 at fast (failure log).
 
 R1 and R2 are three units of one rppd strip (4 um by 4.89 um, 335 Ohm) and Rq

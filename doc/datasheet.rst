@@ -100,7 +100,8 @@ weights of 1 : 2.015 : 4.08 : 8.39. The upper bits are lighter than the fixed
 part's scale would make them, because the wiring of the bit nodes adds to them
 in the drawn core. C1 has v1 on the top plates, and C2 has vss on the bottom
 plates, so that neither v1 nor v2 carries the bottom plates' substrate
-capacitance. The codes on the extracted core are 3 at slow and 14 at fast.
+capacitance. The codes on the extracted core are 8 at typical, 3 at slow and
+14 at fast.
 
 .. image:: trim.png
 

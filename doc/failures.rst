@@ -616,7 +616,8 @@ The second refit's slow_cold run stopped when the operating point of the
 computed from that run's 16 search sweeps with the bench's own measurement.
 The third refit is kept: it meets the span at fast and the step at slow, with
 0.05 % and 0.013 % to spare, and core_trim_span is 1.6687 at fast, 1.7112 at
-tt and 1.7327 at slow. The fitted Q is 0.770 at fast_hot and 0.657 at
-slow_cold. The aim of a span of 1.675 at a step of 4.45 % is not reached.
+tt and 1.7327 at slow. At tt (27 C, 1.2 V) the fc bench gives a span of
+1.7099, a largest step of 4.37 % and code 8. The fitted Q is 0.770 at
+fast_hot, 0.700 at tt and 0.657 at slow_cold. The aim of a span of 1.675 at a step of 4.45 % is not reached.
 The span at fast and the largest step at slow rise together as the fixed part
 shrinks, and the corners' largest steps now differ by a factor of 1.075.
