@@ -7,12 +7,11 @@ XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 160 uA at 1.25 uA/um, wea
 XT1 g g y vss sg13_lv_nmos w=16u l=1u ng=4 $ one eighth of XT2, so its VGS equals XT2's at 20 uA
 
 * pmos mirror
-XT4 d4 d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ 0.5 uA/um keeps VSG near 0.49 V at slow and -40 C
-XT3 d3 d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds T1
-XT3P g vbpc d3 vdd sg13_lv_pmos w=20u l=0.26u ng=2 $ twice T4's density, holds XT3's drain near XT4's above about 1.2 V, see below
-XT5 d5 d4 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=4 $ one eighth of XT4, feeds the y return
+XT4 d4 d4 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 $ L 0.5 um for T3's drain on the gate node, 0.83 uA/um lowers T2's drain
+XT3 g d4 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 $ one eighth of XT4, feeds T1
+XT5 d5 d4 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 $ one eighth of XT4, feeds the y return
 XT5C d7 vbpc d5 d5 sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT5's drain at XT4's, body on its source
-XT6 n d4 vdd vdd sg13_lv_pmos w=320u l=0.26u ng=32 $ full copy of XT4 into n, which sits at XT4's drain voltage
+XT6 n d4 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 $ full copy of XT4 into n
 
 * y current return
 XT7 d7 d7 vss vss sg13_lv_nmos w=64u l=4u ng=8 $ L 4 um for a low y conductance
@@ -27,30 +26,32 @@ XI1 x vbn vss vss sg13_lv_nmos w=256u l=2u ng=32 $ 5 uA per 8 um finger on vbn, 
 XT2R n g xr vss sg13_lv_nmos w=128u l=1u ng=32 $ replica of XT2
 XI1R xr vbn vss vss sg13_lv_nmos w=256u l=2u ng=32 $ replica of XI1
 XT15 n gz zr vss sg13_lv_nmos w=256u l=1u ng=64 $ 80 uA at 0.31 uA/um, deep in weak inversion for its drain headroom at 1.08 V
-XI3 zr vbn vss vss sg13_lv_nmos w=128u l=2u ng=16 $ matched to XI4
-XT13 n n vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ XT4's density, so n matches XT4's drain
+XI3 zr vbz vss vss sg13_lv_nmos w=256u l=2u ng=32 $ matched to XI4
+XT13 n n vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ 0.5 uA/um at L 0.26 um, n sits 35 mV to 70 mV above XT4's drain
 
 * z output, 80 uA; T13 keeps 27 uA or more at 10 MHz and 200 mVpp
 XT14 d14 n vdd vdd sg13_lv_pmos w=160u l=0.26u ng=16 $ copy of XT13
 XT14C z vbpc d14 d14 sg13_lv_pmos w=160u l=0.26u ng=16 $ raises r_z, holds XT14's drain at XT13's, body on its source
-XI4 z vbn vss vss sg13_lv_nmos w=128u l=2u ng=16 $ the one sink under z
+XI4 z vbz vss vss sg13_lv_nmos w=256u l=2u ng=32 $ the one sink under z, at half XI1's density for the trough at 125 C
 
 * z lifted by one gate drop for XT15, with its current returned
 XT20 d20 d20 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ diode for the copy of XT21
-XT21 d20 vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 $ 20 uA, matched to XT19
+XT21 d20 vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 $ 20 uA off vbn, feeds XT17 and the z sinks' line
 XT17 gz d20 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ copy of XT20, low density for headroom at 1.08 V
 XT18 gz gz z vss sg13_lv_nmos w=24u l=1u ng=6 $ see below
-XT19 z vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 $ returns XT17's current
+XT19 z vbz vss vss sg13_lv_nmos w=64u l=2u ng=8 $ returns XT17's current
 
 * XT18 runs at 2.7 times XT15's density. The extra gate drop makes up for the
 * higher drain voltage of XT15, so that zr sits at z and XI3 and XI4 leave
 * saturation together at the trough at 125 C.
 
-* XT3P cannot stay saturated at 1.08 V, because the gate node then rises above
-* the drain of XT4, and the headroom row counts it as missed. It is kept because
-* without it THD at fast_hot falls from -46 dB to -40 dB. Where it leaves
-* saturation during the swing it adds distortion, less for a narrow device, so
-* it runs at twice the density of XT4.
+* gate line of the z sinks
+XT22 vbz d20 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ copy of XT20
+XT23 vbz vbz vss vss sg13_lv_nmos w=80u l=2u ng=10 $ 3.2 times below XI4's width, near the z current of a vbn sink
+
+* The z sinks sit at half the density of the vbn sinks, on a line of their own,
+* so that they keep saturation at the trough of z at 125 C. The line's own noise
+* reaches z through XI3 and XI4 alike and cancels there.
 
 * start-up
 XS1 d4 vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 $ about 1 uA, starts the mirror within 5 us

@@ -65,14 +65,13 @@ DEVICES = [
 
     Device("ccii_neg", "XT2", "nmos", "input, x side", 1, 160, 4, 16.8, 0.5, 0.32),
     Device("ccii_neg", "XT1", "nmos", "input, y side diode", 1, 20, 4, None, 0.5, 0.32, match="XT2"),
-    Device("ccii_neg", "XT4", "pmos", "mirror diode", 0.26, 160, 10, 21.2, 0.5, 0),
-    Device("ccii_neg", "XT3", "pmos", "mirror to T1", 0.26, 20, 10, None, 0.5, 0, match="XT4"),
-    Device("ccii_neg", "XT3P", "pmos", "cascode of XT3, drain at the input gate node; fixed: twice the density of"
-           " XT4, since it leaves saturation during the swing at low supply and a narrow device distorts less",
-           0.26, 20, 10, None, 0.15, 0, fixed_ng=2),
-    Device("ccii_neg", "XT5", "pmos", "mirror to T7", 0.26, 20, 10, None, 0.5, 0, match="XT4"),
+    Device("ccii_neg", "XT4", "pmos", "mirror diode; fixed: L 0.5 um for the Early voltage of XT3, whose drain sits"
+           " on the input gate node, at 0.83 uA/um so that T2's drain sits nearer that node", 0.5, 160, 6, None, 0.5,
+           0, fixed_ng=32),
+    Device("ccii_neg", "XT3", "pmos", "mirror to T1", 0.5, 20, 6, None, 0.5, 0, match="XT4"),
+    Device("ccii_neg", "XT5", "pmos", "mirror to T7", 0.5, 20, 6, None, 0.5, 0, match="XT4"),
     Device("ccii_neg", "XT5C", "pmos", "cascode of XT5", 0.26, 20, 10, None, 0.5, 0, match="XT14C"),
-    Device("ccii_neg", "XT6", "pmos", "mirror into node n, no cascode", 0.26, 160, 10, None, 0.5, 0, match="XT4"),
+    Device("ccii_neg", "XT6", "pmos", "mirror into node n, no cascode", 0.5, 160, 6, None, 0.5, 0, match="XT4"),
     Device("ccii_neg", "XT7", "nmos", "y return diode", 4, 20, 8, 17.2, 0.5, 0),
     Device("ccii_neg", "XT8", "nmos", "y return sink", 4, 20, 8, None, 0.15, 0, match="XT7"),
     Device("ccii_neg", "XI1", "nmos", "sink at x", 2, 160, 8, None, 0.15, 0, match="bias_tree.XN0"),
@@ -82,19 +81,24 @@ DEVICES = [
     Device("ccii_neg", "XT15", "nmos", "copy of the z side into node n; fixed: a quarter of XT2's density, deep in"
            " weak inversion for its drain headroom at 1.08 V", 1, 80, 4, None, 0.5, 0.32, fixed_ng=64),
     Device("ccii_neg", "XI3", "nmos", "copy of the z sink", 2, 80, 8, None, 0.15, 0, match="XI4"),
-    Device("ccii_neg", "XT13", "pmos", "diode at node n", 0.26, 80, 10, None, 0.5, 0, match="XT4"),
+    Device("ccii_neg", "XT13", "pmos", "diode at node n; fixed: 0.5 uA/um at L 0.26 um, which holds n within 70 mV"
+           " above XT4's drain", 0.26, 80, 10, None, 0.5, 0, fixed_ng=16),
     Device("ccii_neg", "XT14", "pmos", "mirror of XT13 to z", 0.26, 80, 10, None, 0.5, 0, match="XT13"),
     Device("ccii_neg", "XT14C", "pmos", "cascode of XT14", 0.26, 80, 10, None, 0.5, 0, match="ccii_pos.XT6C"),
-    Device("ccii_neg", "XI4", "nmos", "sink at z, no cascode", 2, 80, 8, None, 0.15, 0, match="XI1"),
+    Device("ccii_neg", "XI4", "nmos", "sink at z, no cascode; fixed: half XI1's density on its own gate line, for"
+           " the trough at 125 C", 2, 80, 8, None, 0.15, 0, fixed_ng=32),
     Device("ccii_neg", "XT20", "pmos", "diode of the z level shift source, half XP0's density for headroom", 2, 20,
            10, 14.8, 0.5, 0),
-    Device("ccii_neg", "XT21", "nmos", "sink under the XT20 diode", 2, 20, 8, None, 0.5, 0, match="XT19"),
+    Device("ccii_neg", "XT21", "nmos", "sink under the XT20 diode", 2, 20, 8, None, 0.5, 0, match="bias_tree.XN0"),
     Device("ccii_neg", "XT17", "pmos", "source of the z level shift", 2, 20, 10, None, 0.5, 0, match="XT20"),
     Device("ccii_neg", "XT18", "nmos",
            "z level shift diode; fixed: 2.7 times XT15's density, its extra gate drop makes up for XT15's drain"
            " voltage so zr sits at z", 1, 20, 4, None, 0.5, 0.32, fixed_ng=6),
-    Device("ccii_neg", "XT19", "nmos", "return of the z level shift current", 2, 20, 8, None, 0.15, 0,
-           match="bias_tree.XN0"),
+    Device("ccii_neg", "XT19", "nmos", "return of the z level shift current", 2, 20, 8, None, 0.15, 0, match="XI4"),
+    Device("ccii_neg", "XT22", "pmos", "copy of XT20 into the z sinks' gate line", 2, 20, 10, None, 0.5, 0,
+           match="XT20"),
+    Device("ccii_neg", "XT23", "nmos", "diode of the z sinks' gate line; fixed: 3.2 times narrower than XI4, which"
+           " keeps the z sinks near their current on vbn", 2, 20, 8, None, 0.5, 0, fixed_ng=10),
     Device("ccii_neg", "XS1", "nmos", "start-up of the mirror; fixed: two 1 um fingers at L 2 um, about 1 uA off"
            " vbn", 2, None, 1, None, 0.5, 0, fixed_ng=2, gate="bias_tree.XN0"),
 

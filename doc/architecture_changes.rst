@@ -54,12 +54,18 @@ Conveyor
   at the level of z although T15 has the larger drain voltage. I3 and I4 then
   leave saturation together at the trough at 125 C, which keeps THD at
   fast_hot under -45 dB.
-* T3 of ccii_neg has a cascode T3P from vbpc, so its drain sits at the drain
-  voltage of T4 above a supply of about 1.2 V. Below that the gate node lies
-  above the drain of T4 and T3P enters triode, so the headroom row reads it
-  as missed at slow, 1.08 V, -40 C. Without it THD at fast_hot falls from
-  -46 dB to -40 dB. In ccii_pos and the buffer the same error appears with
-  opposite signs at the output and cancels, so they keep the plain T3.
+* T3 of ccii_neg drains straight into the gate node, so its source-drain
+  voltage differs from T4's by up to 0.4 V at 1.32 V. The PMOS mirror of
+  ccii_neg (T3 to T6) therefore runs at L = 0.5 um for a higher Early voltage,
+  and at 0.83 uA/um, which lowers the drain of T4 and T2 towards the gate
+  node. A cascode on T3 cannot be saturated at 1.08 V, because the gate node
+  then rises above the drain of T4. In ccii_pos and the buffer the same error
+  appears with opposite signs at the output and cancels, so they keep the
+  plain T3 at L = 0.26 um.
+* The z sinks of ccii_neg (I3, I4 and T19) run at half the density of the vbn
+  sinks, on a gate line vbz of their own (T22 copies T20 into the diode T23).
+  They then keep saturation at the trough of z at 125 C. The line's noise
+  reaches z through I3 and I4 alike and cancels there.
 * The buffer's T1 is a quarter wider than an eighth of T2. Its x then sits
   about 8 mV below y, which centres the output offset of the filter at tt.
 * Each conveyor has a start-up sink of about 1 uA on the drain of T4. It turns

@@ -609,20 +609,25 @@ def unit_gates(rail, gate, units):
     return [rail] + [gate] * (2 * len(units)) + [rail]
 
 
-MIRROR_HALF = ["d4", "n", "d4", "n", "d4", "n", "d4", "n", "d3",
+MIRROR_HALF = ["d4", "n", "d4", "n", "d4", "n", "d4", "n", "g",
                "d5", "n", "d4", "n", "d4", "n", "d4", "n", "d4"]
 N_LINE_HALF = ["n", "d14", "n", "d14", "n", "d14", "n", "d14"]
-DIODE_HALF = ["d20", "gz", "d20", "gz"]
+DIODE_HALF = ["d20", "gz", "vbz", "gz", "d20", "vbz"]
 RETURN_HALF = ["d7", "y", "d7", "y"]
 
-# z19 marks the unit that is T19 in the first row and T21 in the second
-SINK_HALF = ["x", "xr", "zr", "x", "xr", "z", "z19", "z", "xr", "x", "zr", "xr", "x"]
+# sinks on vbn, with T21 at the centre of each row
+VBN_HALF = ["x", "xr", "x", "xr", "x", "xr", "x", "xr"]
+
+# sinks on vbz; z units hold I4 and T19, vbz units the line's diode T23
+VBZ_HALVES = (["z", "zr", "z", "zr", "vbz", "z", "zr", "z", "zr", "z"],
+              ["zr", "z", "zr", "z", "z", "vbz", "z", "zr", "z", "zr"])
 
 
 def sink_rows():
-    first = [net.replace("z19", "z") for net in SINK_HALF]
-    second = [net.replace("z19", "d20") for net in SINK_HALF]
-    return first + second[::-1], second + first[::-1]
+    swapped = [{"x": "xr", "xr": "x"}[net] for net in VBN_HALF]
+    first, second = VBZ_HALVES
+    return (VBN_HALF + ["d20"] + VBN_HALF[::-1], swapped + ["d20"] + swapped[::-1],
+            first + ["vbz"] + first[::-1], second + second[::-1])
 
 
 # input pair units of four fingers by source, dummies at both ends
@@ -638,9 +643,10 @@ SINK_X = 9.5
 PAIR_X = 9.0
 PAIR_GAP = 0.6
 MIRROR_X = 33.0
-N_LINE_X = 83.0
-DIODE_X = 20.0
-T3P_X = 65.0
+N_LINE_X = 100.5
+DIODE_X = 4.3
+MIRROR_LENGTH = 0.5
+MIRROR_FINGER = 6
 T5C_X = 69.2
 T14C_X = 74.6
 T15_X = 22.0
@@ -652,14 +658,16 @@ Y_CASCODE = 17.6
 Y_PAIR = 33.6
 Y_SINK_A = 41.1
 Y_SINK_B = 52.6
-Y_SPLIT = 64.45
-Y_RETURN = 71.95
+Y_SINK_C = 64.1
+Y_SINK_D = 75.6
+Y_SPLIT = 87.45
+Y_RETURN = 94.95
 
 # vertical metal3 wires: net, x, rows joined
 NEG_COLUMNS = [
     ("d4", 60.0, ["mirror", "pair"]),
     ("d4", START_X + 2.53, ["pair", "sink_a"]),
-    ("d3", 64.0, ["mirror", "cascode"]),
+    ("g", 64.0, ["mirror", "cascode"]),
     ("d5", 70.5, ["mirror", "cascode"]),
     ("d14", 83.0, ["mirror", "cascode"]),
     ("n", 100.0, ["mirror", "pair", "split"]),
@@ -668,26 +676,37 @@ NEG_COLUMNS = [
     ("d20", 35.0, ["cascode", "sink_a", "sink_b"]),
     ("gz", 40.0, ["cascode", "split"]),
     ("xr", 25.0, ["pair", "sink_a", "sink_b"]),
-    ("zr", 30.0, ["sink_a", "sink_b", "split"]),
+    ("zr", 30.0, ["sink_c", "sink_d", "split"]),
+    ("vbz", 45.0, ["cascode", "sink_c", "sink_d"]),
 ]
 NEG_PORTS = [
     ("x", 50.0, ["pair", "sink_a", "sink_b"]),
     ("y", 65.5, ["pair", "return"]),
-    ("z", 80.0, ["cascode", "sink_a", "sink_b", "split"]),
+    ("z", 80.0, ["cascode", "sink_c", "sink_d", "split"]),
     ("vbpc", 78.0, ["cascode"]),
     ("vbn", 120.0, ["sink_a", "sink_b"]),
 ]
 
 
+def tie_span():
+    # substrate tie beside the shorter vbn row, for the input pair above it (LU.b)
+    left = round(SINK_X + mos_width(2, 2 * len(sink_rows()[0]) + 2) + 1.0, 1)
+    return left, round(SPINES[1] - 1.0 - left, 1)
+
+
 def neg_devices():
-    mirror, n_line, diode, sinks, y_return = (4 * len(half) + 2 for half in
-                                              (MIRROR_HALF, N_LINE_HALF, DIODE_HALF, SINK_HALF, RETURN_HALF))
-    devices = [("nmos", 4, 1, 4), ("nmos", 4, 1, 2), ("nmos", 4, 1, 64), ("nmos", 4, 1, 6), ("nmos", 8, 2, sinks),
-               ("nmos", 1, 2, 2), ("nmos", 8, 4, y_return), ("pmos", 10, 0.26, mirror), ("pmos", 10, 0.26, n_line),
-               ("pmos", 10, 2, diode), ("pmos", 10, 0.26, 2), ("pmos", 10, 0.26, 4), ("pmos", 10, 0.26, 16)]
-    taps = [("ntap1", 0.26, mirror), ("ntap1", 0.26, n_line), ("ntap1", 2, diode), ("ntap1", 0.26, 4),
-            ("ntap1", 0.26, 16), ("ptap1", 2, sinks), ("ptap1", 2, 2), ("ptap1", 4, y_return), ("ptap1", 1, 2)]
+    mirror, n_line, diode, y_return = (4 * len(half) + 2 for half in
+                                       (MIRROR_HALF, N_LINE_HALF, DIODE_HALF, RETURN_HALF))
+    sinks = sorted({2 * len(units) + 2 for units in sink_rows()})
+    devices = [("nmos", 4, 1, 4), ("nmos", 4, 1, 2), ("nmos", 4, 1, 64), ("nmos", 4, 1, 6), ("nmos", 1, 2, 2),
+               ("nmos", 8, 4, y_return), ("pmos", MIRROR_FINGER, MIRROR_LENGTH, mirror), ("pmos", 10, 0.26, n_line),
+               ("pmos", 10, 2, diode), ("pmos", 10, 0.26, 4), ("pmos", 10, 0.26, 16)]
+    devices += [("nmos", 8, 2, fingers) for fingers in sinks]
+    taps = [("ntap1", MIRROR_LENGTH, mirror), ("ntap1", 0.26, n_line), ("ntap1", 2, diode), ("ntap1", 0.26, 4),
+            ("ntap1", 0.26, 16), ("ptap1", 2, 2), ("ptap1", 4, y_return), ("ptap1", 1, 2)]
+    taps += [("ptap1", 2, fingers) for fingers in sinks]
     spans = [(kind, round(mos_width(length, fingers) - 0.4, 1)) for kind, length, fingers in taps]
+    spans.append(("ptap1", tie_span()[1]))
     return [(kind, mos_params(*size)) for kind, *size in devices] + \
         [(kind, size_params(span, tap_height(kind))) for kind, span in spans]
 
@@ -703,20 +722,20 @@ def draw_ccii_neg(library):
 
     # pmos mirror on d4, then the n line
     row = rows["mirror"] = make_row(Y_MIRROR, 10, rail="vdd", tap="ntap1",
-                                    buses={"d4": 1.0, "d3": 2.4, "d5": 3.8, "n": 5.2, "d14": 6.6})
+                                    buses={"d4": 1.0, "g": 2.4, "d5": 3.8, "n": 5.2, "d14": 6.6})
     units = mirrored(MIRROR_HALF)
-    place(cell, library, row, "pmos", 0.26, 10, MIRROR_X, unit_strips("vdd", units), unit_gates("vdd", "d4", units))
+    place(cell, library, row, "pmos", MIRROR_LENGTH, MIRROR_FINGER, MIRROR_X, unit_strips("vdd", units),
+          unit_gates("vdd", "d4", units))
     units = mirrored(N_LINE_HALF)
     end = place(cell, library, row, "pmos", 0.26, 10, N_LINE_X,
                 unit_strips("vdd", units), unit_gates("vdd", "n", units))
     well(cell, row, MIRROR_X, end)
 
-    # d20 diode and T3P in a vdd well, each cascode with its body on its source
+    # d20 diode and its copies in a vdd well, each cascode with its body on its source
     row = rows["cascode"] = make_row(Y_CASCODE, 10, rail="vdd", tap="ntap1",
-                                     buses={"d20": 1.0, "gz": 2.4, "g": 3.8, "d3": 5.2, "d7": 6.6, "z": 8.0})
+                                     buses={"d20": 1.0, "gz": 2.4, "g": 3.8, "vbz": 5.2, "d7": 6.6, "z": 8.0})
     units = mirrored(DIODE_HALF)
-    place(cell, library, row, "pmos", 2, 10, DIODE_X, unit_strips("vdd", units), unit_gates("vdd", "d20", units))
-    end = place(cell, library, row, "pmos", 0.26, 10, T3P_X, ["d3", "g", "d3"], ["vbpc"] * 2)
+    end = place(cell, library, row, "pmos", 2, 10, DIODE_X, unit_strips("vdd", units), unit_gates("vdd", "d20", units))
     well(cell, row, DIODE_X, end)
     for source, drain, x, fingers in (("d5", "d7", T5C_X, 4), ("d14", "z", T14C_X, 16)):
         strips = [drain if index % 2 else source for index in range(fingers + 1)]
@@ -732,12 +751,15 @@ def draw_ccii_neg(library):
         x = place(cell, library, row, "nmos", 1, 4, x, strips, ["g"] * 4) + PAIR_GAP
     place(cell, library, row, "nmos", 1, 4, x, ["vss"] * 3, ["vss"] * 2)
 
-    # sinks on vbn in two cross-coupled rows, with the start-up device
-    for name, y, units in zip(("sink_a", "sink_b"), (Y_SINK_A, Y_SINK_B), sink_rows()):
+    # sinks in cross-coupled rows, two on vbn with the start-up device and two on vbz
+    for name, y, gate, units in zip(("sink_a", "sink_b", "sink_c", "sink_d"), (Y_SINK_A, Y_SINK_B, Y_SINK_C, Y_SINK_D),
+                                    ("vbn", "vbn", "vbz", "vbz"), sink_rows()):
         row = rows[name] = make_row(y, 8, rail="vss", tap="ptap1",
-                                    buses={"x": 1.0, "xr": 2.4, "zr": 3.8, "z": 5.2, "d20": 6.6})
-        place(cell, library, row, "nmos", 2, 8, SINK_X, unit_strips("vss", units), unit_gates("vss", "vbn", units))
+                                    buses={"x": 1.0, "xr": 2.4, "zr": 3.8, "z": 5.2, "d20": 6.6, "vbz": 6.6})
+        place(cell, library, row, "nmos", 2, 8, SINK_X, unit_strips("vss", units), unit_gates("vss", gate, units))
     row = rows["sink_a"]
+    left, width = tie_span()
+    instance(cell, library, "ptap1", size_params(width, PTAP_HEIGHT), left, row.tap_bottom)
     row.buses["d4"] = row.y + 0.5
     place(cell, library, row, "nmos", 2, 1, START_X, ["vss", "d4", "vss"], ["vbn"] * 2)
 
@@ -766,7 +788,7 @@ def draw_ccii_neg(library):
     finish_row(cell, rows["cascode"], [(left, DIODE_X)])
     pair_spans = rows["pair"].rail_spans["vss"]
     finish_row(cell, rows["pair"], [(left, pair_spans[0][0]), (pair_spans[-1][1], right)])
-    for name in ("sink_a", "sink_b", "return"):
+    for name in ("sink_a", "sink_b", "sink_c", "sink_d", "return"):
         finish_row(cell, rows[name], [(left, right)])
     finish_row(cell, rows["split"])
 
