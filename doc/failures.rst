@@ -509,3 +509,112 @@ slow, so both rows were missed. The bank of the second try is kept: it meets
 the step at every corner (4.46 % at slow) and covers the process corners with
 codes 2, 7 and 13, two codes from each end, while the span row stays open at
 1.655 at fast (signoff sim fc at 27 C and 1.2 V, extracted core).
+
+Conveyor without T3P
+--------------------
+
+T3P was taken out of ccii_neg, since the headroom row counts it and no bias
+saturates it with T3 at 1.08 V. T3 then drains straight into the gate node.
+On the extracted core THD at fast_hot read -39.9 dB (signoff sim thd,
+fast_hot), and the headroom at slow_cold was 15.5 mV, least in T15. The
+figures below without a bench name come from scratch runs of the filter with
+the core on its schematic, at the corner's code (7 at tt, 2 at slow, 13 at
+fast), 200 mVpp at 1 MHz. They read -39.9 dB at fast_hot, within 0.1 dB of
+the extracted core.
+
+The trough of v2 sets THD at fast_hot. v2 sits 45 mV below the input there
+(28 mV with T3P), so its trough falls to 0.17 V. I4 and T19 of ccii_neg are
+then 13 mV short of saturation, and T8 of ccii_pos and of the buffer, whose
+y inputs sit on v2, follow them. The level of v2 follows the x-y offsets and
+the z current errors of both integrators, and ccii_neg's offset enters it
+with the weight R1/Rq. Without T3P that offset rose from 14.6 mV to 23.3 mV
+at fast, 1.32 V, 125 C, because T3 sits 0.4 V deeper in source-drain voltage
+than T4 and, at L = 0.26 um, carries more than an eighth of T4's current.
+ccii_pos adds 25 mV of its own there, with or without T3P.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (scratch runs unless a bench is named)
+     - THD fast_hot, dB
+     - THD slow, 1.08 V, 125 C, dB
+     - least headroom slow_cold, mV
+     - fc at tt
+   * - T3P left out
+     - -39.9
+     - -48.1
+     - 16 (T15)
+     - 10.40 MHz
+   * - z sinks on a line of their own at half density, sink current 40 % high
+     - -35.9
+     -
+     -
+     -
+   * - T3 to T6 at L = 0.4 um, same width
+     - -42.2
+     -
+     -
+     - +3.7 %
+   * - T3 to T6 at L = 0.5 um, same width
+     - -43.0
+     - -48.3
+     - 18 (T15)
+     - +5.3 %
+   * - T3 to T6 at L = 1 um, same width
+     - -44.9
+     - -47.2
+     - 18 (T15)
+     - +11.0 %, peaking 0.2 dB
+   * - T3 and T5 alone at L = 0.5 um, twice as wide
+     - -31.9
+     -
+     -
+     -
+   * - T1, T2 and T2R with the body on the source
+     - -38.6
+     -
+     -
+     -
+   * - T3 to T6 at L = 0.5 um and half the width
+     - -45.0
+     - -45.7
+     - 13 (T15), 21 (T2)
+     - +1.5 %
+   * - as above at L = 0.7 um, 0.4 of the width
+     - -46.6
+     -
+     - -9 (T2)
+     - +2.7 %
+   * - T3 to T6 at L = 0.5 um, 0.6 of the width, z sinks at half density (kept)
+     - -46.6
+     - -47.8
+     - 12 (T15)
+     - +0.8 %
+
+Longer mirrors at the same width raise T3's Early voltage but lower the mirror
+pole, which lifts fc and its peaking. Only T3 and T5 longer shifts their ratio
+to T4 and the offset with it. The body tied to the source lowers the gate node
+by about 40 mV and widens T3's source-drain gap, so the isolated p-well was
+not drawn. A denser T4 lowers its drain, and with it T2's, towards the gate
+node, which cuts the offset's growth with the supply, but T2 then nears the
+edge of saturation at the x peak at slow, -40 C. Each narrower mirror in the
+table gained THD at fast_hot only by giving up that margin. A level shift
+under T4 that puts T2's drain at the gate node was not tried. At slow, 1.08 V,
+-40 C the gate node lies 0.16 V above T4's drain and at fast, 1.32 V, 125 C
+0.43 V below it, so no fixed shift serves both ends.
+
+The z sinks at half density need their own gate line. The first line, a copy
+of T20 into a diode of 64 um, ran the sinks 40 % above their current on vbn,
+because T21 has 0.5 V more drain voltage than the sinks and carries 20 % more
+current per width at fast, 125 C. With the diode T23 at 80 um the sinks carry
+within 6 % of their former current at every corner. T23 reads -16 mV of
+headroom at fast_hot, as a diode at low density does at 125 C, and like T7
+it is counted by the headroom bench.
+
+The kept circuit runs T3 to T6 at L = 0.5 um and 0.83 uA/um, and I3, I4 and
+T19 at twice their width on vbz. On the extracted core THD reads -54.9 dB at
+tt, -56.0 dB at slow_cold, -46.8 dB at fast_hot and -47.9 dB at slow, 1.08 V,
+125 C (signoff sim thd at each corner, the crossing with --at temp=125).
+The drawn core's trim span at fast (signoff run of the core's configuration,
+27 C and 1.2 V) fell from 1.656 with T3P to 1.654 without it, 1.648 with the
+mirrors and 1.644 with the z sinks, which add drain capacitance to v2.

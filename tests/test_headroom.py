@@ -54,7 +54,7 @@ def test_drawn_fingers_take_their_schematic_names(netlist):
     lines, names = headroom.margins()
     assert "m_pos_xt2_x0" in names and "m_pos_xt2_x1" in names and "m_pos_xt4_x2" in names
     assert not any(name.startswith("m_pos_xt2") and name.endswith(("x3", "x4", "x5")) for name in names)
-    assert "m_buffer_xi1" in names and "m_neg_xt3p" not in names
+    assert "m_buffer_xi1" in names and "m_neg_xt23" not in names
     assert any("@n.xdut.xcore.x0.nsg13_lv_nmos[vds]" in save for save, _ in lines)
 
 
@@ -66,7 +66,7 @@ def test_a_drawn_device_without_a_schematic_device_fails(netlist):
 
 def test_every_cell_is_counted(netlist):
     lines, names = headroom.margins()
-    assert "m_neg_xt3p" in names
+    assert "m_neg_xt23" in names
     assert "m_bias_xm2" in names
     assert "m_buffer_xi1" in names
     assert len(names) == len(set(names)) == len(lines)
