@@ -7,11 +7,11 @@ XT2 d4 g x vss sg13_lv_nmos w=128u l=1u ng=32 $ x side 160 uA at 1.25 uA/um, wea
 XT1 g g y vss sg13_lv_nmos w=16u l=1u ng=4 $ one eighth of XT2, so its VGS equals XT2's at 20 uA
 
 * pmos mirror
-XT4 d4 d4 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 $ L 0.5 um for T3's drain on the gate node, 0.83 uA/um lowers T2's drain
-XT3 g d4 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 $ one eighth of XT4, feeds T1
-XT5 d5 d4 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 $ one eighth of XT4, feeds the y return
+XT4 d4 d4 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=32 $ L 0.5 um for T3's drain on the gate node, 0.67 uA/um lowers T2's drain
+XT3 g d4 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4 $ one eighth of XT4, feeds T1
+XT5 d5 d4 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4 $ one eighth of XT4, feeds the y return
 XT5C d7 vbpc d5 d5 sg13_lv_pmos w=40u l=0.26u ng=4 $ holds XT5's drain at XT4's, body on its source
-XT6 n d4 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 $ full copy of XT4 into n
+XT6 n d4 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=32 $ full copy of XT4 into n
 
 * y current return
 XT7 d7 d7 vss vss sg13_lv_nmos w=64u l=4u ng=8 $ L 4 um for a low y conductance

@@ -585,11 +585,16 @@ ccii_pos adds 25 mV of its own there, with or without T3P.
      -
      - -9 (T2)
      - +2.7 %
-   * - T3 to T6 at L = 0.5 um, 0.6 of the width, z sinks at half density (kept)
+   * - T3 to T6 at L = 0.5 um, 0.6 of the width, z sinks at half density
      - -46.6
      - -47.8
      - 12 (T15)
      - +0.8 %
+   * - T3 to T6 at L = 0.5 um, 0.75 of the width, z sinks at half density (kept)
+     - -46.1
+     - -48.9
+     - 14 (T15)
+     - +2.0 %
 
 Longer mirrors at the same width raise T3's Early voltage but lower the mirror
 pole, which lifts fc and its peaking. Only T3 and T5 longer shifts their ratio
@@ -611,10 +616,20 @@ within 6 % of their former current at every corner. T23 reads -16 mV of
 headroom at fast_hot, as a diode at low density does at 125 C, and like T7
 it is counted by the headroom bench.
 
-The kept circuit runs T3 to T6 at L = 0.5 um and 0.83 uA/um, and I3, I4 and
-T19 at twice their width on vbz. On the extracted core THD reads -54.9 dB at
-tt, -56.0 dB at slow_cold, -46.8 dB at fast_hot and -47.9 dB at slow, 1.08 V,
-125 C (signoff sim thd at each corner, the crossing with --at temp=125).
-The drawn core's trim span at fast (signoff run of the core's configuration,
-27 C and 1.2 V) fell from 1.656 with T3P to 1.654 without it, 1.648 with the
-mirrors and 1.644 with the z sinks, which add drain capacitance to v2.
+The mirrors at 0.6 of the width came first. On the extracted core THD read
+-54.9 dB at tt, -56.0 dB at slow_cold, -46.8 dB at fast_hot and -47.9 dB at
+slow, 1.08 V, 125 C (signoff sim thd at each corner, the crossing with --at
+temp=125). The headroom at slow_cold was 12.0 mV in T15, and noise 187 uVrms
+at tt and 211 uVrms at fast_hot. The 55 Ohm driver row at tt read 9.391 MHz
+at 125 C and 1.08 V against 9.4 MHz (signoff sim fc, tt). The denser mirror
+lowers T2's drain at 1.08 V, which raises the tracking error there and
+widens fc's spread over supply and temperature. At tt the scratch runs give
+fc at 125 C and 1.08 V as 0.952 of fc at 27 C and 1.2 V with T3P, 0.945 at
+0.6 of the width and 0.947 at 0.75 of it. The wider mirror was kept.
+
+The kept circuit runs T3 to T6 at L = 0.5 um and 0.67 uA/um, and I3, I4 and
+T19 at twice their width on vbz. The drawn core's trim span at fast
+(signoff run of the core's configuration, 27 C and 1.2 V) fell from 1.656
+with T3P to 1.654 without it. The mirrors at 0.6 of the width took it to
+1.648, the z sinks, which add drain capacitance to v2, to 1.644, and the
+wider mirrors to 1.638.
