@@ -38,7 +38,7 @@ Review of the architecture
    * - Common mode of 0.35 V leaves no headroom at slow, 1.08 V, -40 C
      - serious
      - Common mode 0.32 V, T4 in weak inversion, sinks in weak inversion, and no stacked NMOS under z: ccii_neg sources its z current through a PMOS node one diode drop below vdd (failure log).
-     - headroom row at slow_cold over every transistor, 200 mVpp at 1 MHz and 10 MHz; open (-213.6 mV in T3P, every other transistor 15 mV or more). `make crossings` runs it at the other crossings.
+     - headroom row at slow_cold over every transistor, 200 mVpp at 1 MHz and 10 MHz; met without T3P (13.8 mV in T15 of ccii_neg, signoff sim on the extracted core). `make crossings` runs it at the other crossings.
    * - Output buffer rings with its 2 pF load
      - serious
      - 1.35 pF MIM from the gate node to y, x side at 80 uA with the input pair in weak inversion.
@@ -145,8 +145,8 @@ from that run (circuits of the previous release).
      - Covered by
    * - The headroom bench left out T3P of ccii_neg (-257 mV) and the sink of the vbpc stack (-44 mV) at slow_cold
      - serious
-     - The bench reads every transistor of the conveyors and the bias tree from the circuit files. The cascodes and the lower diode of the vbpc stack sit in wells tied to their sources, and T15 is twice as wide. T3P cannot be saturated at 1.08 V and is kept for THD at fast_hot; removing it was tried three ways (failure log).
-     - headroom row at slow_cold; open (-213.6 mV in T3P; T15 +15.1 mV and the vbpc sink +16.8 mV next).
+     - The bench reads every transistor of the conveyors and the bias tree from the circuit files. The cascodes and the lower diode of the vbpc stack sit in wells tied to their sources, and T15 is twice as wide. T3P cannot be saturated at 1.08 V and was later removed (failure log).
+     - headroom row at slow_cold; met without T3P (T15 +13.8 mV and the vbpc sink +16.7 mV first).
    * - fc held in its window by where the codes landed: 7 % to 8.5 % spread at a fixed code over supply and temperature, the slow corner at code 0, the 45 Ohm row missed
      - serious
      - Breakdown of the spread by conveyor parameter (tracking errors carry about half); four changes tried against it, none below 7 % (failure log). Bank re-centred for codes 6, 1 and 12, search aimed at 10.15 MHz.
@@ -198,8 +198,8 @@ simulated, not before.
      - Covered by
    * - T3P cannot saturate at slow, -40 C at any supply: its drain reaches 0.87 V against a source near 0.62 V at 1.08 V
      - serious
-     - Kept, and the headroom row is open. A wide-swing mirror (a cascode on T4 too, every copy at about 0.1 V of source-drain voltage) would give T3P room but changes every mirror of the conveyor; it is left for a later change of the architecture.
-     - headroom row; open (-213.6 mV).
+     - T3P removed. THD at fast_hot is held by a PMOS mirror at L = 0.5 um and 0.67 uA/um and by z sinks at half density on a line of their own (failure log).
+     - headroom row; met (13.8 mV in T15 of ccii_neg). thd row at the three corners and thd_slow_hot.
    * - The fc window has no slack: a 4.4 % step and an 8 % spread fill 12 % of 12 %, and the driver tolerance adds 1.35 %
      - serious
      - Agreed. The spread is broken down and four changes were tried (failure log); the driver stays at 50 Ohm within 10 %.
