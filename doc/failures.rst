@@ -633,3 +633,58 @@ T19 at twice their width on vbz. The drawn core's trim span at fast
 with T3P to 1.654 without it. The mirrors at 0.6 of the width took it to
 1.648, the z sinks, which add drain capacitance to v2, to 1.644, and the
 wider mirrors to 1.638.
+
+On the extracted core (signoff sim of each bench at its corner) the kept
+circuit gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD, dB
+     - -55.0
+     - -56.2
+     - -46.2
+   * - THD at 125 C, dB
+     - -50.1
+     - -49.0 (slow, 1.08 V)
+     - -46.2
+   * - least headroom, mV
+     -
+     - 13.8 (T15 of ccii_neg)
+     - -47.2 (XN2 of the bias tree)
+   * - noise, uVrms
+     - 188.7
+     -
+     - 212.8
+   * - fc after trim, MHz
+     - 9.62 to 10.35
+     - 9.57 to 10.37
+     - 9.71 to 10.43
+   * - fc with 45 Ohm, MHz
+     - 9.72 to 10.49
+     - 9.66 to 10.49
+     - 9.82 to 10.58
+   * - fc with 55 Ohm, MHz
+     - 9.52 to 10.22
+     - 9.49 to 10.26
+     - 9.60 to 10.28
+   * - trim span, largest step
+     - 1.683, 4.28 %
+     - 1.706, 4.43 %
+     - 1.637, 4.06 %
+   * - gain at 1 MHz, dB
+     - -0.20 to 0.21
+     - -0.20 to 0.23
+     - -0.20 to 0.18
+
+The 45 Ohm row at fast, -40 C, 1.32 V keeps 0.02 MHz, and the span at fast
+is further from its limit. At fast_hot the headroom bench still reads the
+diodes below saturation, as before: XN2 of the bias tree (-47.2 mV), T7 of
+ccii_pos (-33.3 mV), T23 (-17.2 mV) and T7 of ccii_neg (-8.7 mV). T8 of
+ccii_pos and of the buffer, whose y inputs sit on v2, read -2.6 mV and
+-4.2 mV at the trough (-10.5 mV and -13.6 mV before the change), and I4
++13.3 mV (-12.9 mV). Start-up at slow_cold takes 1.74 us.
