@@ -653,7 +653,7 @@ circuit gives:
      - -49.0 (slow, 1.08 V)
      - -46.2
    * - least headroom, mV
-     -
+     - 78.7 (T8 of ccii_pos)
      - 13.8 (T15 of ccii_neg)
      - -47.2 (XN2 of the bias tree)
    * - noise, uVrms
@@ -688,3 +688,7 @@ ccii_pos (-33.3 mV), T23 (-17.2 mV) and T7 of ccii_neg (-8.7 mV). T8 of
 ccii_pos and of the buffer, whose y inputs sit on v2, read -2.6 mV and
 -4.2 mV at the trough (-10.5 mV and -13.6 mV before the change), and I4
 +13.3 mV (-12.9 mV). Start-up at slow_cold takes 1.74 us.
+
+The planted fault of ccii_neg wires I3, I4, T19 and T23 to vbn, in the circuit
+and in the layout. THD at fast_hot then reads -26.7 dB (signoff sim thd on a
+copy with the patch applied).
