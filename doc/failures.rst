@@ -687,7 +687,9 @@ diodes below saturation, as before: XN2 of the bias tree (-47.2 mV), T7 of
 ccii_pos (-33.3 mV), T23 (-17.2 mV) and T7 of ccii_neg (-8.7 mV). T8 of
 ccii_pos and of the buffer, whose y inputs sit on v2, read -2.6 mV and
 -4.2 mV at the trough (-10.5 mV and -13.6 mV before the change), and I4
-+13.3 mV (-12.9 mV). Start-up at slow_cold takes 1.74 us.
++13.3 mV (-12.9 mV). Start-up takes 0.45 us at tt and 1.74 us at slow_cold,
+and the x overshoot for a 20 mV y step at tt is 0.18 %, 0.24 % and 0.20 % for
+ccii_pos, ccii_neg and the buffer.
 
 The planted fault of ccii_neg wires I3, I4, T19 and T23 to vbn, in the circuit
 and in the layout. THD at fast_hot then reads -26.7 dB (signoff sim thd on a
