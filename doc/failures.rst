@@ -734,28 +734,6 @@ on it, in fF, from the netlist of `signoff run signoff/filter_core.toml`
 (`python3 layout/net_capacitance.py build/signoff/filter_core/netlists/filter_core.spice NET`).
 The C2 bits are xintegrator_xc2_n0 to n3 and the C1 bits xlossy_xc1_n0 to n3.
 
-Conveyor without T3P
---------------------
-
-T3P was taken out of ccii_neg, since the headroom row counts it and no bias
-saturates it with T3 at 1.08 V. T3 then drains straight into the gate node.
-On the extracted core THD at fast_hot read -39.9 dB (signoff sim thd,
-fast_hot), and the headroom at slow_cold was 15.5 mV, least in T15. The
-figures below without a bench name come from scratch runs of the filter with
-the core on its schematic, at the corner's code (7 at tt, 2 at slow, 13 at
-fast), 200 mVpp at 1 MHz. They read -39.9 dB at fast_hot, within 0.1 dB of
-the extracted core.
-
-The trough of v2 sets THD at fast_hot. v2 sits 45 mV below the input there
-(28 mV with T3P), so its trough falls to 0.17 V. I4 and T19 of ccii_neg are
-then 13 mV short of saturation, and T8 of ccii_pos and of the buffer, whose
-y inputs sit on v2, follow them. The level of v2 follows the x-y offsets and
-the z current errors of both integrators, and ccii_neg's offset enters it
-with the weight R1/Rq. Without T3P that offset rose from 14.6 mV to 23.3 mV
-at fast, 1.32 V, 125 C, because T3 sits 0.4 V deeper in source-drain voltage
-than T4 and, at L = 0.26 um, carries more than an eighth of T4's current.
-ccii_pos adds 25 mV of its own there, with or without T3P.
-
 .. list-table::
    :header-rows: 1
 
@@ -807,6 +785,72 @@ own point (`signoff sim signoff/conveyor_lowpass.toml fc --corner fast_hot
 (4.15 % at fast), so the corners' largest steps differ by a factor of 1.068
 (1.080 before). The bank was then refitted, three times, from the measured
 steps of each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank (fixed; bits 1 to 3)
+     - Span, fast_hot
+     - Step, fast_hot
+     - Span, slow_cold
+     - Step, slow_cold
+   * - 23.7; 2.035, 4.097, 8.45
+     - 1.6556
+     - 4.15 %
+     - 1.7106
+     - 4.43 %
+   * - 22.95; 2.015, 4.08, 8.41
+     - 1.6638
+     - 4.18 %
+     - 1.7254
+     - 4.47 %
+   * - 22.75; 2.015, 4.08, 8.39
+     - 1.6662
+     - 4.17 %
+     - 1.7295
+     - 4.48 %
+   * - 22.66; 2.015, 4.08, 8.39
+     - 1.6676
+     - 4.17 %
+     - 1.7319
+     - 4.49 %
+
+The second refit's slow_cold run stopped when the operating point of the
+45 Ohm driver's run failed (timestep too small), so its slow figures were
+computed from that run's 16 search sweeps with the bench's own measurement.
+The third refit is kept: it meets the span at fast and the step at slow, with
+0.05 % and 0.013 % to spare, and core_trim_span is 1.6687 at fast, 1.7112 at
+tt and 1.7327 at slow. At tt (27 C, 1.2 V) the fc bench gives a span of
+1.7099, a largest step of 4.37 % and code 8. The fitted Q is 0.770 at
+fast_hot, 0.700 at tt and 0.657 at slow_cold. The aim of a span of 1.675 at a step of 4.45 % is not reached.
+The span at fast and the largest step at slow rise together as the fixed part
+shrinks, and the corners' largest steps now differ by a factor of 1.075.
+
+
+Conveyor without T3P
+--------------------
+
+T3P was taken out of ccii_neg, since the headroom row counts it and no bias
+saturates it with T3 at 1.08 V. T3 then drains straight into the gate node.
+On the extracted core THD at fast_hot read -39.9 dB (signoff sim thd,
+fast_hot), and the headroom at slow_cold was 15.5 mV, least in T15. The
+figures below without a bench name come from scratch runs of the filter with
+the core on its schematic, at the corner's code (7 at tt, 2 at slow, 13 at
+fast), 200 mVpp at 1 MHz. They read -39.9 dB at fast_hot, within 0.1 dB of
+the extracted core.
+
+The trough of v2 sets THD at fast_hot. v2 sits 45 mV below the input there
+(28 mV with T3P), so its trough falls to 0.17 V. I4 and T19 of ccii_neg are
+then 13 mV short of saturation, and T8 of ccii_pos and of the buffer, whose
+y inputs sit on v2, follow them. The level of v2 follows the x-y offsets and
+the z current errors of both integrators, and ccii_neg's offset enters it
+with the weight R1/Rq. Without T3P that offset rose from 14.6 mV to 23.3 mV
+at fast, 1.32 V, 125 C, because T3 sits 0.4 V deeper in source-drain voltage
+than T4 and, at L = 0.26 um, carries more than an eighth of T4's current.
+ccii_pos adds 25 mV of its own there, with or without T3P.
+
+.. list-table::
+   :header-rows: 1
 
    * - Change (scratch runs unless a bench is named)
      - THD fast_hot, dB
@@ -912,43 +956,6 @@ circuit gives:
 
 .. list-table::
    :header-rows: 1
-
-   * - Bank (fixed; bits 1 to 3)
-     - Span, fast_hot
-     - Step, fast_hot
-     - Span, slow_cold
-     - Step, slow_cold
-   * - 23.7; 2.035, 4.097, 8.45
-     - 1.6556
-     - 4.15 %
-     - 1.7106
-     - 4.43 %
-   * - 22.95; 2.015, 4.08, 8.41
-     - 1.6638
-     - 4.18 %
-     - 1.7254
-     - 4.47 %
-   * - 22.75; 2.015, 4.08, 8.39
-     - 1.6662
-     - 4.17 %
-     - 1.7295
-     - 4.48 %
-   * - 22.66; 2.015, 4.08, 8.39
-     - 1.6676
-     - 4.17 %
-     - 1.7319
-     - 4.49 %
-
-The second refit's slow_cold run stopped when the operating point of the
-45 Ohm driver's run failed (timestep too small), so its slow figures were
-computed from that run's 16 search sweeps with the bench's own measurement.
-The third refit is kept: it meets the span at fast and the step at slow, with
-0.05 % and 0.013 % to spare, and core_trim_span is 1.6687 at fast, 1.7112 at
-tt and 1.7327 at slow. At tt (27 C, 1.2 V) the fc bench gives a span of
-1.7099, a largest step of 4.37 % and code 8. The fitted Q is 0.770 at
-fast_hot, 0.700 at tt and 0.657 at slow_cold. The aim of a span of 1.675 at a step of 4.45 % is not reached.
-The span at fast and the largest step at slow rise together as the fixed part
-shrinks, and the corners' largest steps now differ by a factor of 1.075.
 
    * - Row
      - tt
