@@ -118,12 +118,17 @@ DEVICES = [
 
 Switch = namedtuple("Switch", "block name role l_um c_bit_pf finger_um fingers")
 
+# both banks switch the same bits
 SWITCHES = [
     # block, name, role, L um, capacitor switched pF, finger um, fingers
-    Switch("trim_bank", "XS0", "switch of bit 0; fixed by R_on: 10 um fingers", 0.13, 0.383, 10, 2),
-    Switch("trim_bank", "XS1", "switch of bit 1; fixed by R_on: 10 um fingers", 0.13, 0.782, 10, 4),
-    Switch("trim_bank", "XS2", "switch of bit 2; fixed by R_on: 10 um fingers", 0.13, 1.596, 10, 8),
-    Switch("trim_bank", "XS3", "switch of bit 3; fixed by R_on: 10 um fingers", 0.13, 3.200, 10, 14),
+    switch
+    for bank in ("trim_bank", "trim_bank_grounded")
+    for switch in (
+        Switch(bank, "XS0", "switch of bit 0; fixed by R_on: 10 um fingers", 0.13, 0.383, 10, 2),
+        Switch(bank, "XS1", "switch of bit 1; fixed by R_on: 10 um fingers", 0.13, 0.782, 10, 4),
+        Switch(bank, "XS2", "switch of bit 2; fixed by R_on: 10 um fingers", 0.13, 1.596, 10, 8),
+        Switch(bank, "XS3", "switch of bit 3; fixed by R_on: 10 um fingers", 0.13, 3.200, 10, 14),
+    )
 ]
 
 # trim switch conditions, gate at the 1.08 V supply

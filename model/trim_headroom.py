@@ -36,7 +36,7 @@ SHUNT_OWNERS = {"c_in": "other", "c_x1": "other", "c_z1": "v1", "c_x2": "other",
 # headroom table's devices, nets and points
 HEADROOM_DEVICES = {
     "pos": ("xt2", "xt3", "xt5c", "xt6c", "xi2"),
-    "neg": ("xt2", "xt3", "xt3p", "xt5c", "xt14c", "xi3", "xi4", "xt19"),
+    "neg": ("xt2", "xt3", "xt5c", "xt14c", "xi3", "xi4", "xt19"),
 }
 Y_NETS = {"pos": "v2", "neg": "v1", "buffer": "v2"}
 X_NETS = {"pos": "x1", "neg": "x2"}
@@ -45,9 +45,6 @@ TEMPERATURES = (-40, 125)
 TONE = "1e6"
 SIDES = ("y", "x")
 POINTS = ("y_peak", "y_trough", "x_peak", "x_trough")
-
-# a cascode that the netlist may no longer hold, dropped with a note
-OPTIONAL = {("neg", "xt3p")}
 
 
 # trim window: the bank's MIM units
@@ -379,18 +376,12 @@ def stand_ins(cells):
 
 
 def expected(cells):
-    """The table's devices that the netlist holds; an optional device that it no longer holds is dropped, any other fails."""
-    kept, dropped = {}, []
+    """Fails unless the netlist holds every device of the table."""
     for block, devices in HEADROOM_DEVICES.items():
         held = budget_model.transistors(cells, headroom.INSTANCES[block][1])
-        kept[block] = [device for device in devices if device in held]
         for device in devices:
-            if device in held:
-                continue
-            if (block, device) not in OPTIONAL:
+            if device not in held:
                 raise lowpass.BenchError(f"{block} {device} is not in the netlist")
-            dropped.append((block, device))
-    return kept, dropped
 
 
 def chosen(name):
@@ -466,11 +457,9 @@ def headroom_table(code):
     drawn = bool(lowpass.extracted_loads())
     cells = budget_model.read_subcircuits(*[(lowpass.ROOT / "circuits" / f"{cell}.spice").read_text()
                                             for _, cell in headroom.INSTANCES.values()])
-    kept, dropped = expected(cells)
+    expected(cells)
     shared = stand_ins(cells) if drawn else {}
     sizes = {block: t1_size(cells, block) for block in CONVEYOR_PATHS}
-    for block, device in dropped:
-        print(f"dropped {block} {device}: the netlist no longer holds it")
 
     for temp in TEMPERATURES:
         label = temperature_label(temp)

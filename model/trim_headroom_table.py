@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim_headroom import CONTRIBUTIONS, HEADROOM_DEVICES, OPTIONAL, POINTS, TEMPERATURES, temperature_label  # noqa: E402
+from trim_headroom import CONTRIBUTIONS, HEADROOM_DEVICES, POINTS, TEMPERATURES, temperature_label  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 NAMES = {
@@ -27,9 +27,8 @@ class TableError(RuntimeError):
 
 
 class Log:
-    def __init__(self, figures, dropped):
+    def __init__(self, figures):
         self.figures = figures
-        self.dropped = dropped
 
 
 def read_log(path):
@@ -37,14 +36,8 @@ def read_log(path):
         text = Path(path).read_text()
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from error
-    figures, dropped = {}, set()
+    figures = {}
     for line in text.splitlines():
-        note = re.fullmatch(r"dropped (\w+) (\w+): .*", line.strip())
-        if note:
-            if tuple(note.groups()) not in OPTIONAL:
-                raise TableError(f"{path}: {note.group(1)} {note.group(2)} was dropped, but only {sorted(OPTIONAL)} may be")
-            dropped.add(tuple(note.groups()))
-            continue
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if not match:
             continue
@@ -59,7 +52,7 @@ def read_log(path):
         figures[match.group(1)] = value
     if not figures:
         raise TableError(f"{path} holds no figures")
-    return Log(figures, dropped)
+    return Log(figures)
 
 
 def figure(logs, corner, name):
@@ -110,12 +103,9 @@ def headroom_table(logs, corner):
     columns = [(temp, label, point) for temp, label in zip(TEMPERATURES, labels) for point in POINTS]
     header = ["device", *[f"{temp} C {point.replace('_', ' ')}" for temp, _, point in columns]]
 
-    rows, notes = [], []
+    rows = []
     for block, devices in HEADROOM_DEVICES.items():
         for device in devices:
-            if (block, device) in logs[corner].dropped:
-                notes.append(f"{block} {device[1:].upper()} is left out, because the netlist no longer holds it.")
-                continue
             key = lambda label, point: f"margin_{block}_{device}_{point}_{label}_mv"  # noqa: E731
             rows.append([f"{block} {device[1:].upper()}",
                          *[f"{figure(logs, corner, key(label, point)):.1f}" for _, label, point in columns]])
@@ -129,7 +119,7 @@ def headroom_table(logs, corner):
                                    ("body_share_{}_{}_pct", "body effect in VGS1, %", 1)):
             levels.append([f"{block} {text}", *[f"{figure(logs, corner, name.format(block, label)):.{digits}f}" for label in labels]])
     title = f"{corner} at {supplies.pop():g} V, vds - vdsat in mV"
-    parts = [title + "\n" + table(header, rows)] + (["\n".join(notes)] if notes else [])
+    parts = [title + "\n" + table(header, rows)]
     parts.append(table(["level", *[f"{temp} C" for temp in TEMPERATURES]], levels))
     return "\n\n".join(parts)
 

@@ -236,7 +236,7 @@ def test_worst_finger_group_stands_for_its_device(first, second):
 
 
 def test_only_the_table_devices_are_chosen():
-    assert trim_headroom.chosen("m_neg_xt3p_x12")
+    assert trim_headroom.chosen("m_neg_xt14c_x12")
     assert trim_headroom.chosen("m_pos_xi2")
     assert not trim_headroom.chosen("m_pos_xi1")
     assert not trim_headroom.chosen("m_buffer_xt2")
@@ -280,14 +280,8 @@ def test_copies_of_t1_take_its_size():
         trim_headroom.t1_size(circuit_cells(lambda text: text.replace("XT1 ", "XT1X ")), "neg")
 
 
-def test_cascode_that_the_netlist_no_longer_holds_is_dropped():
-    kept, dropped = trim_headroom.expected(circuit_cells())
-    assert dropped == [] and kept["neg"] == list(trim_headroom.HEADROOM_DEVICES["neg"])
-    kept, dropped = trim_headroom.expected(circuit_cells(lambda text: text.replace("XT3P g vbpc d3", "* XT3P g vbpc d3")))
-    assert dropped == [("neg", "xt3p")] and "xt3p" not in kept["neg"] and "xt14c" in kept["neg"]
-
-
-def test_any_other_missing_device_fails():
+def test_a_missing_device_fails():
+    trim_headroom.expected(circuit_cells())
     with pytest.raises(lowpass.BenchError):
         trim_headroom.expected(circuit_cells(lambda text: text.replace("XT14C z vbpc", "* XT14C z vbpc")))
 
@@ -300,21 +294,17 @@ def test_supply_of_the_deck_is_read_once():
 
 
 # the three corners' table
-def corner_log(step, span=1.7, margin=10.0, drop=False, vdd=1.2):
+def corner_log(step, span=1.7, margin=10.0, vdd=1.2):
     names = [f"transistor_span = {span}", f"transistor_step_pct = {step}"]
     for name, _ in trim_headroom_table.MODELS:
         names += [f"model_{name}_span = {span}", f"model_{name}_step_pct = {step}"]
     for name in ("excess_phase",) + trim_headroom.CONTRIBUTIONS:
         names += [f"share_{name}_span = -0.01", f"share_{name}_step_pct = 0.02"]
-    if drop:
-        names.append("dropped neg xt3p: the netlist no longer holds it")
     for temp in trim_headroom.TEMPERATURES:
         label = trim_headroom.temperature_label(temp)
         names.append(f"vdd_{label}_v = {vdd}")
         for block, devices in trim_headroom.HEADROOM_DEVICES.items():
             for device in devices:
-                if drop and (block, device) == ("neg", "xt3p"):
-                    continue
                 for index, point in enumerate(trim_headroom.POINTS):
                     names.append(f"margin_{block}_{device}_{point}_{label}_mv = {margin + index}")
             names += [f"y_{block}_peak_{label}_v = 0.42", f"g_{block}_peak_{label}_v = 0.9",
@@ -323,11 +313,11 @@ def corner_log(step, span=1.7, margin=10.0, drop=False, vdd=1.2):
     return "point at [27.0] C\n" + "\n".join(names) + "\n"
 
 
-def write_logs(folder, steps, drop=False):
+def write_logs(folder, steps):
     arguments = []
     for corner, step in zip(trim_headroom_table.CORNERS, steps):
         path = folder / f"{corner}.log"
-        path.write_text(corner_log(step, drop=drop))
+        path.write_text(corner_log(step))
         arguments.append(f"{corner}={path}")
     return arguments
 
@@ -349,15 +339,8 @@ def test_table_of_three_logs(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "1.080" in text and "4.644" in text
     assert "tt at 1.2 V" in text
-    line = next(each for each in text.splitlines() if each.startswith("neg T3P"))
+    line = next(each for each in text.splitlines() if each.startswith("neg T14C"))
     assert line.split()[2:] == ["10.0", "11.0", "12.0", "13.0"] * 2
-
-
-def test_dropped_cascode_is_noted(tmp_path, capsys):
-    trim_headroom_table.main(write_logs(tmp_path, [4.3, 4.644, 4.4], drop=True))
-    text = capsys.readouterr().out
-    assert "neg T3P is left out" in text
-    assert not any(each.startswith("neg T3P ") and "left out" not in each for each in text.splitlines())
 
 
 def test_log_missing_or_garbled_fails(tmp_path):
@@ -369,10 +352,9 @@ def test_log_missing_or_garbled_fails(tmp_path):
     path = tmp_path / "fast_hot.log"
     garbled = [corner_log(4.4).replace("transistor_step_pct = 4.4", "transistor_step_pct = 4,4"),
                corner_log(4.4).replace("margin_neg_xt19_x_trough_125c_mv = 13.0\n", ""),
-               corner_log(4.4).replace("margin_neg_xt3p_y_peak_m40c_mv = 10.0\n", ""),
+               corner_log(4.4).replace("margin_neg_xt14c_y_peak_m40c_mv = 10.0\n", ""),
                corner_log(4.4) + "transistor_span = 1.7\n",
-               corner_log(4.4).replace("vdd_125c_v = 1.2", "vdd_125c_v = 1.32"),
-               corner_log(4.4, drop=True).replace("dropped neg xt3p", "dropped neg xt14c")]
+               corner_log(4.4).replace("vdd_125c_v = 1.2", "vdd_125c_v = 1.32")]
     for text in garbled:
         path.write_text(text)
         with pytest.raises(trim_headroom_table.TableError):
