@@ -1011,3 +1011,17 @@ ccii_pos, ccii_neg and the buffer.
 The planted fault of ccii_neg wires I3, I4, T19 and T23 to vbn, in the circuit
 and in the layout. THD at fast_hot then reads -26.7 dB (signoff sim thd on a
 copy with the patch applied).
+
+Operating point of the fc bench at slow, -40 C
+----------------------------------------------
+
+With the new bank and the conveyor without T3P, the fc bench at slow, 1.08 V,
+-40 C stopped in its 55 Ohm run: the operating point's direct iteration ran
+into NaN on every node, and neither gmin stepping, source stepping nor the
+transient fallback recovered from it (signoff sim fc, slow_cold). The 45 and
+50 Ohm runs of the same point converged. The deck now skips the direct
+iteration (.option noopiter) and starts from gmin stepping. The failing deck
+then converged, and its fc of 9.70 MHz sits in line with 9.93 MHz and
+9.81 MHz through 45 Ohm and 50 Ohm (a copy of the run's decks, ngspice alone).
+The same deck also converged with a 1 TOhm shunt on every node or with gmin
+raised to 1e-10; the option was chosen because it leaves the circuit as drawn.
