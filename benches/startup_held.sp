@@ -6,6 +6,9 @@ startup_held: supply up, z2 released from a rail
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibench}
 vsource source 0 {vin_dc}
+* a 100 GOhm shunt on every node lets the held operating point converge at tt and
+* slow; without it ngspice fell back to the transient op, which drops the .ic
+.option rshunt=1e11
 .ic v(xdut.v2)={z2_start}
 
 .control

@@ -1025,3 +1025,17 @@ then converged, and its fc of 9.70 MHz sits in line with 9.93 MHz and
 9.81 MHz through 45 Ohm and 50 Ohm (a copy of the run's decks, ngspice alone).
 The same deck also converged with a 1 TOhm shunt on every node or with gmin
 raised to 1e-10; the option was chosen because it leaves the circuit as drawn.
+
+Held start-up at tt and slow
+----------------------------
+
+After the conveyor rework and the new bank, the start-up bench failed at tt
+and slow_cold in the sign-off run of .ci/run: the held case started v2 at
+0.32 V and 0.35 V instead of the rail. The operating point with v2 held by its
+.ic converged by no stepping, and ngspice's transient fallback, which ignores
+the .ic, took over. The fast_hot case converged and started at the rail. A
+100 GOhm shunt on every node (.option rshunt=1e11) lets the held operating
+point converge at both corners (v2 starts at 1.2 V and 1.08 V, a copy of the
+run's decks, ngspice alone), and leaves the fast_hot waveform unchanged to six
+digits. A 1 TOhm shunt converged at tt but not at slow, and skipping the direct
+iteration (.option noopiter) or raising gmin did not help.
