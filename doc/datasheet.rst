@@ -22,6 +22,13 @@ Figures are marked with their source:
   the three corners, or `make model-records`) at the same commit;
 - a make target named beside a figure: that target's run.
 
+After the conveyor rework only the extracted column of the performance table,
+the trim codes and the list of what is not covered were regenerated, from the
+sign-off run of .ci/run on commit c427672 (the start-up row failed there at tt
+and slow and was not rerun in it). The schematic column, the step, supply
+rejection and loop-gain figures, the model records and the plots come from
+commit b409010 and were not rerun.
+
 Ports
 -----
 
@@ -101,7 +108,7 @@ part's scale would make them, because the wiring of the bit nodes adds to them
 in the drawn core. C1 has v1 on the top plates, and C2 has vss on the bottom
 plates, so that neither v1 nor v2 carries the bottom plates' substrate
 capacitance. The codes on the extracted core are 8 at typical, 3 at slow and
-14 at fast.
+15 at fast.
 
 .. image:: trim.png
 
@@ -126,15 +133,15 @@ cell gives tt, slow_cold and fast_hot.
    * - -3 dB frequency after trim, MHz
      - 9.4 to 10.6
      - 9.63-10.23, 9.58-10.34, 9.75-10.34
-     - 9.62-10.25, 9.58-10.32, 9.65-10.27
+     - 9.60-10.34, 9.63-10.44, 9.53-10.21
    * - -3 dB frequency, 45 Ohm driver, MHz
      - 9.4 to 10.6
      - 9.73-10.37, 9.69-10.46, 9.87-10.50
-     - 9.72-10.38, 9.69-10.44, 9.77-10.42
+     - 9.70-10.47, 9.72-10.56, 9.64-10.36
    * - -3 dB frequency, 55 Ohm driver, MHz
      - 9.4 to 10.6
      - 9.52-10.10, 9.47-10.21, 9.63-10.19
-     - 9.52-10.12, 9.47-10.20, 9.54-10.12
+     - 9.50-10.21, 9.54-10.32, 9.42-10.07
    * - -3 dB frequency, 30 seeds at the held code, mean -+ 3 sigma, MHz (tt)
      - 9.4 to 10.6
      - 9.64-10.52
@@ -142,47 +149,47 @@ cell gives tt, slow_cold and fast_hot.
    * - gain at 1 MHz, dB
      - -0.5 to 0.5
      - -0.28-0.07, -0.30-0.10, -0.26-0.07
-     - -0.28-0.08, -0.29-0.11, -0.26-0.07
+     - -0.20-0.21, -0.20-0.23, -0.20-0.18
    * - peaking, dB
      - at most 0.5
      - 0.04, 0.05, 0.04
-     - 0.09, 0.11, 0.07
+     - 0.09, 0.11, 0.06
    * - trim span
      - at least 1.6667
      - 1.726, 1.740, 1.690
-     - 1.691, 1.709, 1.655 (missed at fast)
+     - 1.700, 1.728, 1.648 (missed at fast)
    * - largest trim step, %
      - at most 4.5
      - 4.32, 4.501, 4.14
-     - 4.31, 4.46, 4.13
+     - 4.34, 4.46, 4.08
    * - THD at 1 MHz, 200 mVpp, dB
      - at most -45
      - -57.8, -48.6, -46.2
-     - -57.8, -48.6, -46.3
+     - -55.0, -56.3, -46.2
    * - THD at slow, 1.08 V, 125 C, dB
      - at most -45
      - -45.4
-     - -45.5
+     - -49.0
    * - output noise, 100 kHz to 20 MHz, uVrms
      - at most 250
      - 197, 183, 220
-     - 198, 183, 221
+     - 189, 173, 211
    * - output offset, mean -+ 3 sigma of 30 seeds, mV (tt)
      - -25 to 25
      - -12.3 to 13.25
-     - -13.6 to 12.0
+     - -12.9 to 10.6
    * - supply power at 1.2 V, 27 C, mW
      - at most 4
      - 1.66
-     - 1.66
+     - 1.70
    * - headroom, least VDS - VDSsat, mV (slow_cold)
      - at least 0
      - -213.6 (T3P of ccii_neg)
-     - -213.6 (T3P of ccii_neg)
+     - 13.8 (T15 of ccii_neg)
    * - function margin, dB
      - at least 0
      - 0.44, 0.41, 0.49
-     - 0.44, 0.41, 0.49
+     - 0.47, 0.49, 0.47
    * - start-up from a 1 us ramp, us
      - at most 5
      - 0.38, 0.82, 0.26
@@ -190,22 +197,22 @@ cell gives tt, slow_cold and fast_hot.
    * - model cutoff against transistors, %
      - at most 3
      - 0.35, 1.48, 1.70 (model)
-     - 1.15, 2.91, 0.05 (model)
+     - 1.77, 3.18, 0.47 (model, missed at slow)
    * - model trim span
      - at least 1.6667
      - 1.778, 1.770, 1.718 (model)
-     - 1.745, 1.744, 1.679 (model)
+     - 1.756, 1.765, 1.662 (model, missed at fast)
    * - model THD at 1 MHz, 200 mVpp, dB (stretch)
      - at most -55
      - -54.8, -45.0, -57.2 (model)
-     - -54.8, -45.0, -57.2 (model)
+     - -52.8, -49.8, -54.5 (model)
 
 The step rows and the error budget do not use the extraction, for the reasons
 in the README. The step rows run a schematic copy of the core that carries the
-extraction's capacitance of every net; their x overshoot is 0.14 % to 0.34 %
+extraction's capacitance of every net; their x overshoot is 0.15 % to 0.25 %
 for every conveyor at every corner, and 100 % for ccii_pos at slow, 1.08 V,
-125 C, where x follows 89.7 % of the step. The error budget's largest error is
-6.3 %, 7.0 % and 5.9 %.
+125 C, where x follows 89.6 % of the step. The error budget's largest error is
+13.8 %, 18.2 % and 10.9 %.
 
 Response
 --------
@@ -346,19 +353,20 @@ to the centre.
 Not covered
 -----------
 
-- The trim span misses at fast (1.655 extracted, 1.6667 needed); the bank was
-  refitted three times and no bank meets span and step together with more
-  than 0.16 % to spare (failure log).
-- The headroom row is missed in T3P of ccii_neg (-213.6 mV at slow, 1.08 V,
-  -40 C), and the step following of ccii_pos at slow, 1.08 V, 125 C.
+- The trim span misses at fast (1.648 extracted, 1.6667 needed); the
+  corners' largest steps differ by 1.09, so no bank meets span and step
+  together (failure log). The fast corner holds the bank's last code.
+- The step following of ccii_pos at slow, 1.08 V, 125 C (x follows 89.6 %).
+- The model's fc is 3.18 % from the transistors' at slow and its own span
+  1.662 at fast, both outside their rows since the conveyor rework.
 - The extraction is capacitance only; the resistance of the wiring, including
   the bank's bit nets, is not extracted.
 - The bias tree and the buffer are not drawn.
 - Slow transistors with bcs passives, a crossing beyond the specification's
-  corners, miss the 55 Ohm driver row (9.292 MHz at 1.08 V, -40 C) and the
-  span (1.643) on the extracted core (signoff sim of the fc bench with
-  build/crossings.toml); the other short benches of `make crossings` were not
-  run on the extracted core.
+  corners, miss the span (1.639) and meet fc and both driver rows on the
+  extracted core (signoff sim of the fc bench with build/crossings.toml); fast
+  transistors with wcs passives and the other short benches of `make
+  crossings` were not rerun after the conveyor rework.
 - The offset is judged at tt only, and its drift with temperature is not
   stated.
 - Antenna and density rules are not run.

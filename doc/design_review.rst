@@ -313,3 +313,55 @@ it was drawn. Each finding is listed with what was done and what covers it.
      - minor
      - Harmless: LVS drops them as shorted dummies.
      - lvs of filter_core.toml.
+
+Review of the conveyor rework
+-----------------------------
+
+The plan to rework the conveyors after the core was drawn was read against
+the specification by one reviewer given only the specification and the
+changed plan, who worked by hand from the records and ran no simulation. The
+review of the drawn core added three findings on the ports and the main job.
+Figures are from `signoff sim` of the named bench on the extracted core,
+without mismatch, at the commit that added this section, unless a make target
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - No bias saturates T3 and T3P together at slow, 1.08 V, -40 C: the gate node reaches 0.92 V at the y peak
+     - serious
+     - T3P removed. THD at fast_hot is recovered by T3 to T6 at L = 0.5 um and 0.67 uA/um and by the z sinks of ccii_neg at half density on a gate line of their own (vbz). Body on the source for T1 and T2 lowered the gate node and cost THD (-38.6 dB); no isolated well was drawn (failure log).
+     - headroom row at slow_cold, met (13.8 mV, T15 of ccii_neg); thd row -55.0, -56.2 and -46.2 dB at tt, slow_cold and fast_hot; thd_slow_hot -49.0 dB.
+   * - A lower common mode or a cascode on T2 closes the z sinks' trough at fast, 125 C
+     - serious
+     - No common-mode move and no T2 cascode. Before the rework T2 of ccii_pos kept 34 mV at the slow_cold, -40 C peak and the z sinks of ccii_neg 6 mV at the fast_hot, 125 C trough, so neither end had room for a move.
+     - make trim-headroom (margins of T2, T3, the cascodes and the z sinks at the y and x peaks and troughs, -40 C and 125 C, three corners); thd row at fast_hot.
+   * - Span 1.675 and step 4.45 % lie beyond the bank unless the corners' largest steps differ by at most 1.048 (1.080 before)
+     - serious
+     - The specification's limits stay the targets, and 1.675 and 4.45 % are an aim in signoff/pending. The trim and headroom bench puts the step ratio on the conveyors' x and mirror poles and the x inductance, not on the non-MIM capacitance alone. C2 now has vss on its bottom plates and v2 was rerouted, which cut 66 fF from v2 and 8 fF from v1; the bank was refitted three times. The ratio is 1.09 after the rework.
+     - trim_span (open, 1.648 at fast_hot), trim_step (met, 4.46 % at slow_cold) and core_trim_span (open, 1.648) rows; make crossings (slow with bcs: span 1.639); make trim-headroom.
+   * - A phase-lead capacitor across R1 and R2 widens the spread between the passive crossings
+     - serious
+     - No phase-lead capacitor. Rq is not re-ratioed, because the excess phase did not fall. The fc bench fits Q and the natural frequency to the passband.
+     - fitted Q of the fc bench, 0.696 at tt, 27 C, 1.2 V and 0.636 to 0.788 over the corners and points (aim_q open); peaking row, met (at most 0.11 dB).
+   * - Raising the conveyor poles by more current, a quarter-size y side or a shorter T2 breaks noise, gain_1mhz or the tracking error
+     - serious
+     - No current raised, and neither the y side nor T2 shortened. A longer and wider T1, T2 and mirror in ccii_pos added excess phase and missed fc at slow, 125 C, 1.08 V (failure log).
+     - gain_1mhz (met, -0.20 to 0.23 dB), noise (met, 189 uVrms at tt and 213 uVrms at fast_hot) and fc rows at every corner.
+   * - vbp is a port of all three conveyors and of the core, and none of them uses it
+     - moderate
+     - Removed from the circuits, the benches, the model and the drawn core; each block's port table says so.
+     - lvs of filter_core.toml; the model's tests.
+   * - On a fresh clone the README's first command simulates the drawn core before it is built, and runs the 30 mismatch seeds that the main job does not need
+     - moderate
+     - The main job builds the layout first and runs fc, function, noise and power at tt without seeds. .ci/run runs the README's first command before its second, so a broken main job fails CI.
+     - .ci/run on a clean clone.
+   * - The review had no section in this document
+     - minor
+     - This section.
+     - this table.

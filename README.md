@@ -37,44 +37,45 @@ The trim code is chosen once per process corner at 27 C and 1.2 V with the
 
 The filter core (both integrators with their resistors and banks) is drawn
 and every row runs on its capacitance-only extraction, except where the table
-says otherwise. The extracted figures come from `signoff run
-signoff/conveyor_lowpass.toml`, the schematic figures from `make
-schematic-run` (the same configuration with the core left on its schematic),
-both on the circuits and layout of the commit that last changed this table.
-The model rows of the extracted column come from `signoff sim
-signoff/conveyor_lowpass.toml model` at the three corners of that commit.
+says otherwise. The extracted figures come from the sign-off run of `.ci/run` (`signoff run
+signoff/conveyor_lowpass.toml`) on commit c427672, except the start-up row,
+whose held case failed to converge there at tt and slow and was rerun with
+`signoff sim` after the fix. The model rows of the extracted column come from
+that run's model bench. The schematic figures come from `make schematic-run`
+(the same configuration with the core left on its schematic) on commit
+b409010, before the conveyor rework, and were not rerun.
 Rows marked open stand in `signoff/pending`. Where a row has four supply and
 temperature points, the range over them is given. Each cell lists tt, slow_cold
 and fast_hot.
 
-| row | limit | schematic | extracted | status |
+| row | limit | schematic (b409010) | extracted | status |
 |---|---|---|---|---|
-| fc, MHz | 9.4 to 10.6 | 9.63-10.23, 9.58-10.34, 9.75-10.34 | 9.62-10.25, 9.58-10.32, 9.65-10.27 | met |
-| fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.73-10.37, 9.69-10.46, 9.87-10.50 | 9.72-10.38, 9.69-10.44, 9.77-10.42 | met |
-| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.52-10.10, 9.47-10.21, 9.63-10.19 | 9.52-10.12, 9.47-10.20, 9.54-10.12 | met |
+| fc, MHz | 9.4 to 10.6 | 9.63-10.23, 9.58-10.34, 9.75-10.34 | 9.60-10.34, 9.63-10.44, 9.53-10.21 | met |
+| fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.73-10.37, 9.69-10.46, 9.87-10.50 | 9.70-10.47, 9.72-10.56, 9.64-10.36 | met |
+| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.52-10.10, 9.47-10.21, 9.63-10.19 | 9.50-10.21, 9.54-10.32, 9.42-10.07 | met |
 | fc over 30 seeds at the held code, mean -+ 3 sigma, MHz (tt) | 9.4 to 10.6 | 9.64-10.52 | 9.68-10.49 | met |
-| gain at 1 MHz, dB | -0.5 to 0.5 | -0.28-0.07, -0.30-0.10, -0.26-0.07 | -0.28-0.08, -0.29-0.11, -0.26-0.07 | met |
-| peaking, dB | at most 0.5 | 0.04, 0.05, 0.04 | 0.09, 0.11, 0.07 | met |
-| trim code at 27 C, 1.2 V | | 7, 2, 13 | 7, 2, 13 | |
-| trim span | at least 1.6667 | 1.726, 1.740, 1.690 | 1.691, 1.709, 1.655 | open |
-| largest trim step, % | at most 4.5 | 4.32, 4.501, 4.14 | 4.31, 4.46, 4.13 | met |
-| THD at 1 MHz, 200 mVpp, dB | at most -45 | -57.8, -48.6, -46.2 | -57.8, -48.6, -46.3 | met |
-| THD at slow, 1.08 V, 125 C, dB | at most -45 | -45.4 | -45.5 | met |
-| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 197, 183, 220 | 198, 183, 221 | met |
-| offset, mean -+ 3 sigma of 30 seeds, mV (tt) | -25 to 25 | -12.3 to 13.25 | -13.6 to 12.0 | met |
-| power, mW (tt) | at most 4 | 1.66 | 1.66 | met |
-| headroom, mV (slow_cold) | at least 0 | -213.6 | -213.6 | open |
-| function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.44, 0.41, 0.49 | met |
+| gain at 1 MHz, dB | -0.5 to 0.5 | -0.28-0.07, -0.30-0.10, -0.26-0.07 | -0.20-0.21, -0.20-0.23, -0.20-0.18 | met |
+| peaking, dB | at most 0.5 | 0.04, 0.05, 0.04 | 0.09, 0.11, 0.06 | met |
+| trim code at 27 C, 1.2 V |  | 7, 2, 13 | 8, 3, 15 |  |
+| trim span | at least 1.6667 | 1.726, 1.740, 1.690 | 1.700, 1.728, 1.648 | open |
+| largest trim step, % | at most 4.5 | 4.32, 4.501, 4.14 | 4.34, 4.46, 4.08 | met |
+| THD at 1 MHz, 200 mVpp, dB | at most -45 | -57.8, -48.6, -46.2 | -55.0, -56.3, -46.2 | met |
+| THD at slow, 1.08 V, 125 C, dB | at most -45 | -45.4 | -49.0 | met |
+| noise, 100 kHz to 20 MHz, uVrms | at most 250 | 197, 183, 220 | 189, 173, 211 | met |
+| offset, mean -+ 3 sigma of 30 seeds, mV (tt) | -25 to 25 | -12.3 to 13.25 | -12.9 to 10.6 | met |
+| power, mW (tt) | at most 4 | 1.66 | 1.70 | met |
+| headroom, mV (slow_cold) | at least 0 | -213.6 | 13.8 | met |
+| function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.47, 0.49, 0.47 | met |
 | start-up, us | at most 5 | 0.38, 0.82, 0.26 | 0.41, 0.91, 0.28 | met |
-| x overshoot, ccii_pos, % | at most 20 | 0.19, 0.14, 0.24 | 0.19, 0.14, 0.24 | met |
+| x overshoot, ccii_pos, % | at most 20 | 0.19, 0.14, 0.24 | 0.18, 0.15, 0.19 | met |
 | x overshoot, ccii_pos at slow, 1.08 V, 125 C, % | at most 20 | 100 | 100 | open |
-| x overshoot, ccii_neg, % | at most 20 | 0.22, 0.13, 0.33 | 0.23, 0.15, 0.34 | met |
-| x overshoot, buffer, % | at most 20 | 0.23, 0.17, 0.35 | 0.23, 0.18, 0.34 | met |
-| error budget against ngspice, largest error, % (conveyor block benches) | at most 20 | 6.3, 7.0, 5.9 | 6.3, 7.0, 5.9 | met |
-| model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.15, 2.91, 0.05 | met |
-| model trim span (the model's 16 codes) | at least 1.6667 | 1.778, 1.770, 1.718 | 1.745, 1.744, 1.679 | met |
-| model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -54.8, -45.0, -57.2 | -54.8, -45.0, -57.2 | missed, gates nothing |
-| core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 | | 1.693, 1.710, 1.656 | open |
+| x overshoot, ccii_neg, % | at most 20 | 0.22, 0.13, 0.33 | 0.24, 0.23, 0.25 | met |
+| x overshoot, buffer, % | at most 20 | 0.23, 0.17, 0.35 | 0.20, 0.17, 0.21 | met |
+| error budget against ngspice, largest error, % (conveyor block benches) | at most 20 | 6.3, 7.0, 5.9 | 13.8, 18.2, 10.9 | met |
+| model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.77, 3.18, 0.47 | open |
+| model trim span (the model's 16 codes) | at least 1.6667 | 1.778, 1.770, 1.718 | 1.756, 1.765, 1.662 | open |
+| model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -54.8, -45.0, -57.2 | -52.8, -49.8, -54.5 | missed, gates nothing |
+| core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 |  | 1.701, 1.729, 1.648 | open |
 
 Three kinds of row stay on the schematic. The step rows open a conveyor from
 the filter and drive its y alone, which the flat extraction cannot do, so they
@@ -83,16 +84,38 @@ of every net, lumped to ground. The error budget compares the conveyors'
 design equations with ngspice on each conveyor alone. The headroom row runs on
 the extraction and finds each drawn finger group of a conveyor by its nets.
 
-The trim span misses at fast by 0.7 %. The extraction adds about 350 fF to v2
-and 275 fF to v1 that does not follow the MIM corner, so the fast corner (bcs)
-sets the span and the slow corner (wcs) the largest step. The bank was
-refitted three times to the extracted core and no fixed part and bit weights
-meet both rows with more than 0.16 % to spare (failure log). The step is kept
-met, and the codes (2, 7 and 13) keep two codes from each end of the bank. The
-headroom row reads -213.6 mV in T3P of ccii_neg, which cannot be saturated at
-1.08 V and is kept for THD at fast_hot; every other transistor keeps 15 mV or
-more. x of ccii_pos at slow, 1.08 V, 125 C follows 89.7 % of the y step, short
-of the 90 % at which a step counts as followed, so its overshoot reads 100 %.
+The trim span misses at fast by 1.1 %. The corners' largest steps differ by
+a factor of 1.09, so a step within 4.5 % at slow leaves about 1.653 at fast.
+The trim and headroom bench (`make trim-headroom`) puts that ratio on the
+conveyors' x and mirror poles and the x inductance rather than on the wiring
+of v1 and v2. C2 now has vss on its bottom plates and v2 a shorter route,
+which cut 66 fF from v2, and the bank was refitted to the lighter wiring, but
+the conveyor rework below took the span back (failure log). The step is kept
+met. The codes held at 27 C and 1.2 V are 3, 8 and 15 at slow, tt and fast, so
+the fast corner sits at the bank's last code. x of ccii_pos at slow, 1.08 V,
+125 C follows 89.6 % of the y step, short of the 90 % at which a step counts as
+followed, so its overshoot reads 100 %. The model's fc is 3.18 % from the
+transistors' at slow and its own span 1.662 at fast, both just outside their
+rows since the rework.
+
+ccii_neg has no cascode under its gate node any more. Its PMOS mirror (T3 to
+T6) runs at L = 0.5 um, so that T3's current follows its drain voltage less,
+and its z sinks sit at half density on a gate line of their own (vbz), so that
+they stay saturated at the trough of v2 at 125 C. Every transistor of the
+conveyors and the bias tree then keeps 13.8 mV or more at slow, 1.08 V,
+-40 C, and THD at fast_hot is -46.2 dB.
+
+The fc bench also fits a second-order lowpass to the passband of each run. It
+takes the points from the sweep's start to the -3 dB frequency, fits Q and the
+natural frequency by least squares in dB, and fails if fewer than eight points
+or a residual above 0.5 dB remain. The fitted Q is 0.696 at tt, 27 C and 1.2 V.
+Over the four supply and temperature points it runs from 0.644 to 0.783 at tt,
+0.649 to 0.788 at slow and 0.636 to 0.773 at fast, low at -40 C and high at
+125 C, because the conveyors' excess phase rises with temperature (signoff sim
+fc at the three corners, extracted core). The design's aims beyond the limits
+(THD -48 dB, span 1.675 at a step of 4.45 %, fc spread 5 % at a fixed code, Q
+within 0.707 +- 0.05) are listed with their figures in `signoff/pending`. The
+aims of at most 230 uVrms of noise and 3 mW at tt are met.
 
 The model of the filter takes each conveyor's measured parameters at the
 corner (tracking error, current gain, port admittances, x and mirror poles, a
