@@ -24,8 +24,8 @@ Figures are marked with their source:
 
 After the conveyor rework only the extracted column of the performance table,
 the trim codes and the list of what is not covered were regenerated, from the
-sign-off run of .ci/run on commit c427672 (the start-up row failed there at tt
-and slow and was not rerun in it). The schematic column, the step, supply
+sign-off run of .ci/run on commit c427672 (the start-up row, which failed there at tt
+and slow, comes from `signoff sim startup` at the three corners after its fix). The schematic column, the step, supply
 rejection and loop-gain figures, the model records and the plots come from
 commit b409010 and were not rerun.
 
@@ -193,7 +193,7 @@ cell gives tt, slow_cold and fast_hot.
    * - start-up from a 1 us ramp, us
      - at most 5
      - 0.38, 0.82, 0.26
-     - 0.41, 0.91, 0.28
+     - 0.45, 0.89, 0.29
    * - model cutoff against transistors, %
      - at most 3
      - 0.35, 1.48, 1.70 (model)

@@ -66,7 +66,7 @@ and fast_hot.
 | power, mW (tt) | at most 4 | 1.66 | 1.70 | met |
 | headroom, mV (slow_cold) | at least 0 | -213.6 | 13.8 | met |
 | function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.47, 0.49, 0.47 | met |
-| start-up, us | at most 5 | 0.38, 0.82, 0.26 | 0.41, 0.91, 0.28 | met |
+| start-up, us | at most 5 | 0.38, 0.82, 0.26 | 0.45, 0.89, 0.29 | met |
 | x overshoot, ccii_pos, % | at most 20 | 0.19, 0.14, 0.24 | 0.18, 0.15, 0.19 | met |
 | x overshoot, ccii_pos at slow, 1.08 V, 125 C, % | at most 20 | 100 | 100 | open |
 | x overshoot, ccii_neg, % | at most 20 | 0.22, 0.13, 0.33 | 0.24, 0.23, 0.25 | met |
