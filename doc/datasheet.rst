@@ -145,7 +145,7 @@ cell gives tt, slow_cold and fast_hot.
    * - -3 dB frequency, 30 seeds at the held code, mean -+ 3 sigma, MHz (tt)
      - 9.4 to 10.6
      - 9.64-10.52
-     - 9.68-10.49
+     - 9.76-10.49
    * - gain at 1 MHz, dB
      - -0.5 to 0.5
      - -0.28-0.07, -0.30-0.10, -0.26-0.07
