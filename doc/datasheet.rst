@@ -25,9 +25,12 @@ Figures are marked with their source:
 After the conveyor rework only the extracted column of the performance table,
 the trim codes and the list of what is not covered were regenerated, from the
 sign-off run of .ci/run on commit c427672 (the start-up row, which failed there at tt
-and slow, comes from `signoff sim startup` at the three corners after its fix). The schematic column, the step, supply
-rejection and loop-gain figures, the model records and the plots come from
-commit b409010 and were not rerun.
+and slow, comes from `signoff sim startup` at the three corners after its fix,
+and the offset row from the sign-off run of .ci/run on commit 54e4422, the
+first to judge it at all three corners). The step and supply rejection
+figures and their plots come from `make step` and `make psrr` on commit
+4e52d68. The schematic column, the loop-gain figures, the model records and
+the other plots come from commit b409010 and were not rerun.
 
 Ports
 -----
@@ -174,10 +177,10 @@ cell gives tt, slow_cold and fast_hot.
      - at most 250
      - 197, 183, 220
      - 189, 173, 211
-   * - output offset, mean -+ 3 sigma of 30 seeds, mV (tt)
+   * - output offset, mean -+ 3 sigma of 30 seeds, mV
      - -25 to 25
-     - -12.3 to 13.25
-     - -12.9 to 10.6
+     - -12.3 to 13.25 (tt only)
+     - -12.9 to 10.6, 0.6 to 26.6 (29 seeds), -34.4 to -12.4 (missed at slow and fast)
    * - supply power at 1.2 V, 27 C, mW
      - at most 4
      - 1.66
@@ -243,8 +246,9 @@ Step response
 .. image:: step.png
 
 Full-scale input steps (200 mV, 1 ns edges) at the three corners
-(`make step`, extracted core). The output settles to 2 mV in 104 ns at tt,
-101 ns at slow and 110 ns at fast.
+(`make step`, extracted core, commit 4e52d68). The output settles to 2 mV
+after the rising and the falling step in 98.9 ns and 100.9 ns at tt, 93.4 ns
+and 97.5 ns at slow and 146.2 ns and 107.8 ns at fast.
 
 Supply rejection
 ----------------
@@ -252,10 +256,10 @@ Supply rejection
 .. image:: psrr.png
 
 Rejection of a ripple on vdd at out, with the trim pins that are high tied to
-the supply so that they carry the ripple too (`make psrr`, extracted core).
-It is 38.5 dB, 30.8 dB and 34.4 dB at 1 kHz at tt, slow and fast, and falls
-to its least, 17.3 dB, 17.2 dB and 16.8 dB, between 13 MHz and 19 MHz. The
-specification sets no limit on it.
+the supply so that they carry the ripple too (`make psrr`, extracted core,
+commit 4e52d68). It is 27.5 dB, 27.5 dB and 27.6 dB at 1 kHz at tt, slow and
+fast, and falls to its least, 16.5 dB at 13.3 MHz, 16.5 dB at 15.0 MHz and
+15.8 dB at 11.2 MHz. The specification sets no limit on it.
 
 Conveyors
 ---------
@@ -367,6 +371,8 @@ Not covered
   extracted core (signoff sim of the fc bench with build/crossings.toml); fast
   transistors with wcs passives and the other short benches of `make
   crossings` were not rerun after the conveyor rework.
-- The offset is judged at tt only, and its drift with temperature is not
-  stated.
+- The output offset misses 25 mV at slow_cold (26.6 mV) and at fast_hot
+  (34.4 mV), mean magnitude plus 3 sigma over the seeds. Seed 14 at slow_cold
+  gives no value, because the offset deck's operating point does not
+  converge there.
 - Antenna and density rules are not run.

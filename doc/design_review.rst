@@ -26,7 +26,7 @@ Review of the architecture
    * - Offset budget left out the y currents (tt, 30 seeds)
      - serious
      - y side at one eighth with T7 and T8 at L = 4 um, T5 cascoded, start-up current moved off the gate node, T3 of ccii_neg cascoded, wider input pair (failure log).
-     - offset row, 30 seeds at tt; met (18.4 mV). The offset bench prints the mismatch-free offset (-0.1 mV), each conveyor's share and each y current I_T8 - I_T1 (means of -0.15, +1.50 and -0.17 uA, sigmas of 0.3 to 0.6 uA over the seeds).
+     - offset row, 30 seeds at each of tt, slow_cold and fast_hot; open at slow_cold and fast_hot (the buffer's T1 row of the third pass). The offset bench prints the mismatch-free offset (-0.1 mV), each conveyor's share and each y current I_T8 - I_T1 (means of -0.15, +1.50 and -0.17 uA, sigmas of 0.3 to 0.6 uA over the seeds).
    * - Noise budget left out the y currents (every corner)
      - serious
      - y side at one eighth; R halved with C and the currents doubled; the copy of the z sink in ccii_neg at half the x current.
@@ -170,7 +170,7 @@ from that run (circuits of the previous release).
    * - Offset statistic at 24.0 mV of 25 mV
      - moderate
      - The offset bench splits each seed's offset into the conveyors' shares. The buffer's T1 is a quarter wider, which centres the mean.
-     - offset row; met (18.4 mV, mean -0.6 mV, sigma 6.0 mV; ccii_neg's share has a sigma of 5.2 mV).
+     - offset row at tt, slow_cold and fast_hot; met at tt only (the buffer's T1 row of the third pass).
    * - The held start-up cases pass if the forced node is renamed, because ngspice ignores an .ic on a missing node
      - moderate
      - The startup bench fails a case whose v2 does not start within 10 mV of the forced level.
@@ -215,7 +215,7 @@ simulated, not before.
    * - With R halved, a full-scale input step could push ix past I1 and turn T2 of ccii_pos off
      - moderate
      - Checked: at 10 MHz and 200 mVpp T2 of ccii_pos keeps 77 uA and T13 of ccii_neg 27 uA or more at the three corners (transient runs of the filter outside the benches, not kept), and full-scale steps settle without a stuck state.
-     - make step: 200 mV steps with 1 ns edges settle to 2 mV in 101 ns to 111 ns at the three corners.
+     - make step (commit 4e52d68): 200 mV steps with 1 ns edges settle to 2 mV in 93 ns to 146 ns at the three corners, the slowest being the rising step at fast_hot.
    * - Only the lower diode of the vbpc stack gains from a well of its own, and 22 mV of sink headroom leaves nothing for mismatch
      - moderate
      - The wells are on the lower diode and on the cascodes, as the text now says. The sink's margin is not run under mismatch.
@@ -225,9 +225,9 @@ simulated, not before.
      - Text corrected.
      - gain_1mhz row, met.
    * - The buffer's T1 cannot be a fifth wider with equal fingers, and its offset grows with temperature
-     - minor
-     - T1 has five fingers of T2's width, a quarter wider; text corrected. The offset is judged at tt only.
-     - offset row at tt.
+     - serious
+     - T1 has five fingers of T2's width, a quarter wider; text corrected. The conveyors' mirrors give a systematic offset that follows supply and temperature, and the wider T1 centres it at tt only; not yet fixed (failure log).
+     - offset row at the three corners; open (12.9, 26.6 and 34.4 mV at tt, slow_cold and fast_hot).
    * - The separate cascode wells add wells, taps and spacing to the core, and the MIM area has grown
      - minor
      - To be drawn with the layout; the datasheet's area estimate is updated.

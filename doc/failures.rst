@@ -1039,3 +1039,34 @@ point converge at both corners (v2 starts at 1.2 V and 1.08 V, a copy of the
 run's decks, ngspice alone), and leaves the fast_hot waveform unchanged to six
 digits. A 1 TOhm shunt converged at tt but not at slow, and skipping the direct
 iteration (.option noopiter) or raising gmin did not help.
+
+Output offset at slow_cold and fast_hot
+---------------------------------------
+
+The offset row was judged at tt alone, because the sign-off run draws a
+sampled row's seeds at the typical corner unless the row names its corners,
+and the row named none. The specification names no corner for it, so the
+locked limits now name tt, slow_cold and fast_hot. In the sign-off run of
+.ci/run on commit 54e4422, at the held code, the mean magnitude plus 3 sigma
+of the seeds reads 12.9 mV at tt, 26.6 mV at slow_cold (mean +13.6 mV, sigma
+4.3 mV) and 34.4 mV at fast_hot (mean -23.4 mV, sigma 3.7 mV), against 25 mV.
+Seed 14 at slow_cold gives no value: the offset deck's operating point fails
+through gmin stepping, source stepping and ngspice's transient fallback, so
+that corner counts 29 seeds and signoff reports the row as an error. The
+figures are taken from each seed's log of that run. A copy of that seed's
+deck with a 100 GOhm shunt on every node (.option rshunt=1e11, as in the
+held start-up deck) converged by source stepping and read +13.3 mV (ngspice
+alone); the offset bench itself was left unchanged.
+
+Most of it is systematic. The offset bench without mismatch (signoff sim
+offset at slow_cold and fast_hot, samples 0, commit 4e52d68) reads +13.5 mV
+and -23.4 mV. It puts the x - y offsets of ccii_pos, ccii_neg and the buffer
+at -9.9, -8.0 and -14.3 mV at slow_cold and at +25.5, +18.1 and +14.4 mV at
+fast_hot, and the conveyors' shares of the output offset at +7.2, +21.7 and
+-15.4 mV at slow_cold (z current error of ccii_neg 5.4 uA) and at -27.7,
+-11.2 and +15.5 mV at fast_hot. In each conveyor T3 copies T4's diode
+current with its drain on the gate node, at a very different drain voltage
+from T4's and at short length (0.26 um in ccii_pos and the buffer, 0.5 um in
+ccii_neg), so T1's current, and with it the tracking offset, follows the
+supply and temperature. The buffer's wider T1 centres the sum at tt only. No
+fix has been tried yet; the row is listed as open.

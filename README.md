@@ -40,7 +40,9 @@ and every row runs on its capacitance-only extraction, except where the table
 says otherwise. The extracted figures come from the sign-off run of `.ci/run` (`signoff run
 signoff/conveyor_lowpass.toml`) on commit c427672, except the start-up row,
 whose held case failed to converge there at tt and slow and was rerun with
-`signoff sim` after the fix. The model rows of the extracted column come from
+`signoff sim` after the fix, and the offset row, which comes from the sign-off
+run of `.ci/run` on commit 54e4422, the first to judge it at all three
+corners. The model rows of the extracted column come from
 that run's model bench. The schematic figures come from `make schematic-run`
 (the same configuration with the core left on its schematic) on commit
 b409010, before the conveyor rework, and were not rerun.
@@ -62,7 +64,7 @@ and fast_hot.
 | THD at 1 MHz, 200 mVpp, dB | at most -45 | -57.8, -48.6, -46.2 | -55.0, -56.3, -46.2 | met |
 | THD at slow, 1.08 V, 125 C, dB | at most -45 | -45.4 | -49.0 | met |
 | noise, 100 kHz to 20 MHz, uVrms | at most 250 | 197, 183, 220 | 189, 173, 211 | met |
-| offset, mean -+ 3 sigma of 30 seeds, mV (tt) | -25 to 25 | -12.3 to 13.25 | -12.9 to 10.6 | met |
+| offset, mean -+ 3 sigma of 30 seeds, mV | -25 to 25 | -12.3 to 13.25 (tt only) | -12.9 to 10.6, 0.6 to 26.6 (29 seeds), -34.4 to -12.4 | open (missed at slow_cold and fast_hot) |
 | power, mW (tt) | at most 4 | 1.66 | 1.70 | met |
 | headroom, mV (slow_cold) | at least 0 | -213.6 | 13.8 | met |
 | function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.47, 0.49, 0.47 | met |
@@ -96,7 +98,15 @@ the fast corner sits at the bank's last code. x of ccii_pos at slow, 1.08 V,
 125 C follows 89.6 % of the y step, short of the 90 % at which a step counts as
 followed, so its overshoot reads 100 %. The model's fc is 3.18 % from the
 transistors' at slow and its own span 1.662 at fast, both just outside their
-rows since the rework.
+rows since the rework. The output offset misses 25 mV at slow_cold
+(26.6 mV) and at fast_hot (34.4 mV), mean magnitude plus 3 sigma over the
+seeds. Seed 14 at slow_cold gives no value, because the offset deck's
+operating point does not converge there, so that corner counts 29 seeds and
+signoff reports the row as an error. Most of it is systematic: T3 of each
+conveyor's short PMOS mirror copies T4's diode current at a very different
+drain voltage, so the conveyors' tracking offsets follow supply and
+temperature, and the buffer's wider T1 centres their sum at tt only (failure
+log).
 
 ccii_neg has no cascode under its gate node any more. Its PMOS mirror (T3 to
 T6) runs at L = 0.5 um, so that T3's current follows its drain voltage less,
@@ -149,7 +159,8 @@ buffer are not drawn.
 
 The project needs the `signoff` command of the machine. It runs every bench at
 the typical, slow and fast corners of process, supply and temperature, with a
-fixed-seed mismatch run for fc and the offset, and holds each figure to the
+fixed-seed mismatch run for fc at tt and for the offset at all three corners,
+and holds each figure to the
 specification. For the drawn core it also requires zero DRC errors and an LVS
 match. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
@@ -168,8 +179,9 @@ make test
 ```
 
 `.ci/run` runs both for CI, the main job first, so a broken main job fails CI
-as well. The whole run takes about an hour on eight
-cores, most of it in the 30 mismatch seeds of the extracted core. `make sizes`
+as well. The whole run took 137 minutes on eight cores on commit 54e4422,
+most of it in the 30 mismatch seeds of fc at tt and of the offset at each of
+the three corners on the extracted core. `make sizes`
 prints the sizes that `design/sizing.py` derives from the gm/ID tables beside
 those in `circuits/` and checks circuits/trim_bank.spice against its
 generator, design/trim_bank.py. `make tables` rebuilds the tables, and `make
