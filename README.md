@@ -102,11 +102,8 @@ rows since the rework. The output offset misses 25 mV at slow_cold
 (26.6 mV) and at fast_hot (34.4 mV), mean magnitude plus 3 sigma over the
 seeds. Seed 14 at slow_cold gives no value, because the offset deck's
 operating point does not converge there, so that corner counts 29 seeds and
-signoff reports the row as an error. Most of it is systematic: T3 of each
-conveyor's short PMOS mirror copies T4's diode current at a very different
-drain voltage, so the conveyors' tracking offsets follow supply and
-temperature, and the buffer's wider T1 centres their sum at tt only (failure
-log).
+signoff reports the row as an error. Most of the offset is systematic, from
+the conveyors' PMOS mirrors (failure log).
 
 ccii_neg has no cascode under its gate node any more. Its PMOS mirror (T3 to
 T6) runs at L = 0.5 um, so that T3's current follows its drain voltage less,
