@@ -9,12 +9,19 @@ MAIN := signoff/conveyor_lowpass.toml
 
 all: typical
 
-# the drawn core is built first, and the mismatch seeds are left to the sign-off run
+# the drawn core is built first, and the mismatch seeds are left to the sign-off run;
+# the four benches run side by side, one ngspice thread each
+TYPICAL := fc function noise power
+
 typical: layout | build
-	@for bench in fc function noise power; do \
-		signoff sim $(MAIN) $$bench --corner tt --samples 0 --out build/typical_$$bench > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
-		grep '^row ' build/typical_$$bench.log; \
-	done
+	@rm -f build/typical_*.status; for bench in $(TYPICAL); do \
+		( signoff sim $(MAIN) $$bench --corner tt --samples 0 --out build/typical_$$bench > build/typical_$$bench.log 2>&1; \
+		  echo $$? > build/typical_$$bench.status ) & \
+	done; wait; \
+	status=0; for bench in $(TYPICAL); do \
+		if [ "$$(cat build/typical_$$bench.status)" = 0 ]; then grep '^row ' build/typical_$$bench.log; \
+		else cat build/typical_$$bench.log; status=1; fi; \
+	done; exit $$status
 
 test: unit sizes layout signoff
 

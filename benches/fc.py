@@ -11,7 +11,7 @@ def main():
     code, fc = lowpass.search_code()
     trim = measure.trim_figures(fc)
 
-    log = lowpass.ngspice(lowpass.deck("fc", code), "fc")
+    log = lowpass.ngspice(lowpass.deck("fc", code, guess=True), "fc")
     record = measure.read_wrdata(f"{lowpass.environment('SIGNOFF_DIR')}/fc.txt", ["v(out)"])
     figures = measure.ac_figures(record.scale, record.vectors["v(out)"], at_frequency=1e6)
     shape = measure.second_order_fit(record.scale, record.vectors["v(out)"])
@@ -22,7 +22,7 @@ def main():
     # the same code with the driver at the ends of its tolerance
     drivers = {}
     for ohms in DRIVER_OHMS:
-        lowpass.ngspice(lowpass.deck("fc", code, rsource=ohms), f"fc_{ohms}")
+        lowpass.ngspice(lowpass.deck("fc", code, guess=True, rsource=ohms), f"fc_{ohms}")
         os.replace(f"{folder}/fc.txt", f"{folder}/fc_{ohms}.txt")
         sweep = measure.read_wrdata(f"{folder}/fc_{ohms}.txt", ["v(out)"])
         drivers[ohms] = measure.ac_figures(sweep.scale, sweep.vectors["v(out)"]).f3db_hz

@@ -91,7 +91,7 @@ def margins():
 
 
 def compose(code):
-    text = lowpass.deck("headroom", code)
+    text = lowpass.deck("headroom", code, guess=True)
     lines, names = margins()
     saves = "\n".join(save for save, _ in lines)
     lets = "\n".join(f"  {let}" for _, let in lines)

@@ -15,6 +15,17 @@ SEARCH_VDD = 1.2
 SCHEMATIC_LEVELS = ("integrator_lossy", "integrator", "filter_core", "conveyor_lowpass")
 QUIET_NETS = {"vss", "vdd", "0"}
 
+# the search's node voltages at code 0, nominal, 27 C and 1.2 V, which later decks of the drawn
+# filter in the same fixture take as their .nodeset
+GUESS = {}
+
+# a 100 GOhm shunt on every node: without it Newton's iteration fails even from the exact
+# operating point (seen at tt), and each op falls back to gmin, source and transient stepping,
+# 15 s to 60 s each; with it and the guess, the search's 16 ops take 6 s in all. Against the
+# decks without either, it leaves every chosen code as it was and moves fc by at most 0.011 %
+# (slow, -40 C, 1.08 V), THD by 0.01 dB and the offset by under 1 uV.
+SHUNT = ".option rshunt=1e11"
+
 
 class BenchError(RuntimeError):
     pass
@@ -117,10 +128,18 @@ def schematic_core(wires=True):
     return text
 
 
-def deck(name, code, temp=None, vdd=None, nominal=False, schematic=False, wires=False, **parameters):
+def deck(name, code, temp=None, vdd=None, nominal=False, schematic=False, wires=False, guess=False, **parameters):
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = body.partition("\n")
     body = expand(body)
+
+    # the search's operating point as the first guess of this deck's, for a deck of the drawn filter
+    if guess:
+        if not GUESS:
+            raise BenchError(f"{name}.sp asks for the search's operating point before the search ran")
+        if schematic or wires:
+            raise BenchError(f"{name}.sp runs a schematic copy, whose nodes the search's operating point does not name")
+        body = with_guess(body, f"{name}.sp", GUESS)
 
     # integrators opened from the filter carry the extraction's loads on their inner nets
     if wires:
@@ -158,12 +177,64 @@ def ngspice(text, name):
     return log
 
 
+def operating_point(text, name):
+    """Node voltages of a deck's circuit at its operating point, from one op run of its netlist."""
+    netlist, found, _ = text.partition("\n.control\n")
+    if not found:
+        raise BenchError(f"{name} has no .control line")
+    control = f".control\nset num_threads=1\nop\nset width=1000\nprint all > {name}.nodes\n.endc\n.end\n"
+    ngspice(f"{netlist}\n{control}", name)
+    return read_nodes(Path(environment("SIGNOFF_DIR")) / f"{name}.nodes")
+
+
+def read_nodes(path):
+    """The node voltages in a file of ngspice's print all.
+
+    Device-internal nodes and branch currents carry a '#' and are left out."""
+    voltages = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the operating point: {error}") from error
+    for line in lines:
+        match = re.fullmatch(r"\s*(\S+)\s+=\s+(\S+)\s*", line)
+        if match is None:
+            raise BenchError(f"cannot read the operating point line {line!r}")
+        node, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError as error:
+            raise BenchError(f"cannot read the operating point line {line!r}") from error
+        if "#" not in node:
+            voltages[node] = volts
+    if not voltages:
+        raise BenchError(f"the operating point in {path} holds no node")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(voltages.items()))
+
+
+def with_guess(text, name, voltages=None):
+    """The deck with the shunt, and the voltages as .nodeset lines, ahead of its control block."""
+    lines = [SHUNT] + ([nodeset_lines(voltages)] if voltages else [])
+    text, count = re.subn(r"^\.control$", lambda _: "\n".join(lines + [".control"]), text, count=1, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{name} has no single .control line")
+    return text
+
+
 def analysis_temperatures(log):
     return sorted({float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log)})
 
 
 def search_code(label="search"):
-    log = ngspice(deck("search", 0, SEARCH_TEMP, SEARCH_VDD, nominal=True), label)
+    # one op from nothing, whose node voltages start the op of every code
+    text = deck("search", 0, SEARCH_TEMP, SEARCH_VDD, nominal=True)
+    GUESS.clear()
+    GUESS.update(operating_point(with_guess(text, "search.sp"), f"{label}_op"))
+    log = ngspice(with_guess(text, "search.sp", GUESS), label)
 
     # the log must show that the search ran at 27 C and 1.2 V
     temperatures = analysis_temperatures(log)
@@ -187,7 +258,7 @@ def report(name, value):
 
 def run_with_code(name, wires=False, **parameters):
     code, _ = search_code()
-    log = ngspice(deck(name, code, wires=wires, **parameters), name)
+    log = ngspice(deck(name, code, wires=wires, guess=not wires, **parameters), name)
     report("code", code)
     return code, log
 

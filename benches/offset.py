@@ -138,7 +138,7 @@ def figures():
     lowpass.report("code", code)
 
     # the offset of the filter as drawn, then its breakdown on the schematic
-    text = add_vectors(lowpass.deck("offset", code), ["v(in)", "v(out)"])
+    text = add_vectors(lowpass.deck("offset", code, guess=True), ["v(in)", "v(out)"])
     lowpass.ngspice(text, "offset")
     record = lowpass.record(RECORD, ["v(in)", "v(out)"])
     offset = measure.window_mean(record.scale, record.vectors["v(out)"] - record.vectors["v(in)"], *WINDOW_S)

@@ -503,7 +503,7 @@ def figures():
 
     # trim code at 27 C and 1.2 V, then the transistors at the corner
     code, _ = lowpass.search_code()
-    text = lowpass.deck("fc", code)
+    text = lowpass.deck("fc", code, guess=True)
     log = lowpass.ngspice(text, "model_fc")
     record = lowpass.record("fc.txt", ["v(out)"])
     frequency = record.scale

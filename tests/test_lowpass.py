@@ -179,3 +179,57 @@ def test_schematic_core_without_its_core_instance_fails(signoff_files, tmp_path,
     monkeypatch.setattr(lowpass, "ROOT", tmp_path)
     with pytest.raises(lowpass.BenchError):
         lowpass.schematic_core()
+
+
+# the search's operating point, as the guess of later decks
+PRINT_ALL = """ibias = 2.779100e-01
+in = 3.206665e-01
+n.xdut.xbias.xd0.nsg13_lv_nmos#gp = 2.779100e-01
+out = 3.130872e-01
+source = 3.200000e-01
+vdd = 1.200000e+00
+xdut.v2 = 3.104037e-01
+xdut.vbn = -2.452276e-01
+vsupply#branch = -1.300000e-04
+"""
+
+
+def test_read_nodes_keeps_the_filter_nodes(tmp_path):
+    path = tmp_path / "search_op.nodes"
+    path.write_text(PRINT_ALL)
+    nodes = lowpass.read_nodes(path)
+    assert nodes == {"ibias": 0.27791, "in": 0.3206665, "out": 0.3130872, "source": 0.32, "vdd": 1.2,
+                     "xdut.v2": 0.3104037, "xdut.vbn": -0.2452276}
+
+
+def test_read_nodes_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "search_op.nodes"
+    path.write_text(PRINT_ALL.replace("3.104037e-01", "three"))
+    with pytest.raises(lowpass.BenchError):
+        lowpass.read_nodes(path)
+    path.write_text(PRINT_ALL.replace("xdut.v2 = ", "xdut.v2 "))
+    with pytest.raises(lowpass.BenchError):
+        lowpass.read_nodes(path)
+    path.write_text("n.xdut.xbias.xd0.nsg13_lv_nmos#gp = 0.278\nvsupply#branch = -1.3e-04\n")
+    with pytest.raises(lowpass.BenchError):
+        lowpass.read_nodes(path)
+    with pytest.raises(lowpass.BenchError):
+        lowpass.read_nodes(tmp_path / "absent.nodes")
+
+
+def test_deck_takes_the_guess_before_its_control(signoff_files, monkeypatch):
+    monkeypatch.setattr(lowpass, "GUESS", {"xdut.v2": 0.31, "out": -0.0125})
+    text = lowpass.deck("offset", 7, guess=True)
+    assert ".option rshunt=1e11\n.nodeset v(out)=-0.0125\n.nodeset v(xdut.v2)=0.31\n.control" in text
+    assert ".nodeset" not in lowpass.deck("offset", 7)
+    assert "rshunt" not in lowpass.deck("offset", 7)
+
+
+def test_deck_guess_without_search_or_on_a_copy_fails(signoff_files, monkeypatch):
+    monkeypatch.setattr(lowpass, "GUESS", {})
+    with pytest.raises(lowpass.BenchError):
+        lowpass.deck("offset", 7, guess=True)
+    monkeypatch.setattr(lowpass, "GUESS", {"xdut.v2": 0.31})
+    core_netlist(signoff_files, EXTRACTED_CORE)
+    with pytest.raises(lowpass.BenchError):
+        lowpass.deck("offset", 7, guess=True, schematic=True)
