@@ -23,14 +23,13 @@ Figures are marked with their source:
 - a make target named beside a figure: that target's run.
 
 After the conveyor rework only the extracted column of the performance table,
-the trim codes and the list of what is not covered were regenerated, from the
-sign-off run of .ci/run on commit c427672 (the start-up row, which failed there at tt
-and slow, comes from `signoff sim startup` at the three corners after its fix,
-and the offset row from the sign-off run of .ci/run on commit 54e4422, the
-first to judge it at all three corners). The step and supply rejection
-figures and their plots come from `make step` and `make psrr` on commit
-4e52d68. The schematic column, the loop-gain figures, the model records and
-the other plots come from commit b409010 and were not rerun.
+the trim codes, the layout and the list of what is not covered were
+regenerated: the extracted column from the sign-off run of .ci/run on commit
+bc2a1d5, and the layout picture and sizes from the core drawn at that commit.
+The step and supply rejection figures and their plots come from `make step`
+and `make psrr` on commit 4e52d68. The schematic column, the loop-gain
+figures, the model records and the other plots come from commit b409010 and
+were not rerun.
 
 Ports
 -----
@@ -144,7 +143,7 @@ cell gives tt, slow_cold and fast_hot.
    * - -3 dB frequency, 55 Ohm driver, MHz
      - 9.4 to 10.6
      - 9.52-10.10, 9.47-10.21, 9.63-10.19
-     - 9.50-10.21, 9.54-10.32, 9.42-10.07
+     - 9.50-10.21, 9.54-10.32, 9.42-10.06
    * - -3 dB frequency, 30 seeds at the held code, mean -+ 3 sigma, MHz (tt)
      - 9.4 to 10.6
      - 9.64-10.52
@@ -180,7 +179,7 @@ cell gives tt, slow_cold and fast_hot.
    * - output offset, mean -+ 3 sigma of 30 seeds, mV
      - -25 to 25
      - -12.3 to 13.25 (tt only)
-     - -12.9 to 10.6, 0.6 to 26.6 (29 seeds), -34.4 to -12.4 (missed at slow and fast)
+     - -13.1 to 10.8, 0.6 to 26.5, -34.5 to -12.2 (missed at slow and fast)
    * - supply power at 1.2 V, 27 C, mW
      - at most 4
      - 1.66
@@ -200,7 +199,7 @@ cell gives tt, slow_cold and fast_hot.
    * - model cutoff against transistors, %
      - at most 3
      - 0.35, 1.48, 1.70 (model)
-     - 1.77, 3.18, 0.47 (model, missed at slow)
+     - 1.77, 3.17, 0.47 (model, missed at slow)
    * - model trim span
      - at least 1.6667
      - 1.778, 1.770, 1.718 (model)
@@ -312,16 +311,16 @@ substrate tie) and no wide-metal spacing violation.
      - Area, um^2
      - Source
    * - filter core
-     - 314.3 x 351.6
-     - 110,500
+     - 313.7 x 378.8
+     - 118,800
      - layout
    * - both trim banks: MIM array with dummy ring, switches and buses
-     - 312.3 x 223.5
-     - 69,800
+     - 311.7 x 227.7
+     - 71,000
      - layout
    * - ccii_neg
-     - 142.0 x 83.3
-     - 11,800
+     - 142.0 x 106.3
+     - 15,100
      - layout
    * - ccii_pos
      - 86.3 x 69.4
@@ -361,7 +360,7 @@ Not covered
   corners' largest steps differ by 1.09, so no bank meets span and step
   together (failure log). The fast corner holds the bank's last code.
 - The step following of ccii_pos at slow, 1.08 V, 125 C (x follows 89.6 %).
-- The model's fc is 3.18 % from the transistors' at slow and its own span
+- The model's fc is 3.17 % from the transistors' at slow and its own span
   1.662 at fast, both outside their rows since the conveyor rework.
 - The extraction is capacitance only; the resistance of the wiring, including
   the bank's bit nets, is not extracted.
@@ -371,8 +370,6 @@ Not covered
   extracted core (signoff sim of the fc bench with build/crossings.toml); fast
   transistors with wcs passives and the other short benches of `make
   crossings` were not rerun after the conveyor rework.
-- The output offset misses 25 mV at slow_cold (26.6 mV) and at fast_hot
-  (34.4 mV), mean magnitude plus 3 sigma over the seeds. Seed 14 at slow_cold
-  gives no value, because the offset deck's operating point does not
-  converge there.
+- The output offset misses 25 mV at slow_cold (26.5 mV) and at fast_hot
+  (34.5 mV), mean magnitude plus 3 sigma over the 30 seeds.
 - Antenna and density rules are not run.

@@ -227,7 +227,7 @@ simulated, not before.
    * - The buffer's T1 cannot be a fifth wider with equal fingers, and its offset grows with temperature
      - serious
      - T1 has five fingers of T2's width, a quarter wider; text corrected. The conveyors' mirrors give a systematic offset that follows supply and temperature, and the wider T1 centres it at tt only; not yet fixed (failure log).
-     - offset row at the three corners; open (12.9, 26.6 and 34.4 mV at tt, slow_cold and fast_hot).
+     - offset row at the three corners; open (13.1, 26.5 and 34.5 mV at tt, slow_cold and fast_hot).
    * - The separate cascode wells add wells, taps and spacing to the core, and the MIM area has grown
      - minor
      - To be drawn with the layout; the datasheet's area estimate is updated.

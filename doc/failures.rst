@@ -1050,13 +1050,13 @@ locked limits now name tt, slow_cold and fast_hot. In the sign-off run of
 .ci/run on commit 54e4422, at the held code, the mean magnitude plus 3 sigma
 of the seeds reads 12.9 mV at tt, 26.6 mV at slow_cold (mean +13.6 mV, sigma
 4.3 mV) and 34.4 mV at fast_hot (mean -23.4 mV, sigma 3.7 mV), against 25 mV.
-Seed 14 at slow_cold gives no value: the offset deck's operating point fails
+Seed 14 at slow_cold gave no value: the offset deck's operating point failed
 through gmin stepping, source stepping and ngspice's transient fallback, so
-that corner counts 29 seeds and signoff reports the row as an error. The
-figures are taken from each seed's log of that run. A copy of that seed's
-deck with a 100 GOhm shunt on every node (.option rshunt=1e11, as in the
-held start-up deck) converged by source stepping and read +13.3 mV (ngspice
-alone); the offset bench itself was left unchanged.
+that corner counted 29 seeds and signoff reported the row as an error. The
+figures above are taken from each seed's log of that run. Since the search's
+operating point starts the offset deck (next entry), seed 14 converges and
+reads +13.25 mV; the sign-off run of .ci/run on commit bc2a1d5 gives 13.1,
+26.5 and 34.5 mV over 30 seeds at each corner.
 
 Most of it is systematic. The offset bench without mismatch (signoff sim
 offset at slow_cold and fast_hot, samples 0, commit 4e52d68) reads +13.5 mV
@@ -1070,3 +1070,29 @@ from T4's and at short length (0.26 um in ccii_pos and the buffer, 0.5 um in
 ccii_neg), so T1's current, and with it the tracking offset, follows the
 supply and temperature. The buffer's wider T1 centres the sum at tt only. No
 fix has been tried yet; the row is listed as open.
+
+Sign-off run past CI's time limit
+---------------------------------
+
+With the offset judged at three corners, .ci/run took 137 minutes on eight
+cores (commit 54e4422), and CI, which allows two hours, stopped it in the
+sign-off run. Every run of a bench starts with the trim search, whose 16 AC
+sweeps each solve their own operating point. From nothing, Newton's iteration
+and gmin stepping failed on each of them, and source stepping or ngspice's
+transient fallback took 15 s to 60 s, so the search took about 200 s of an
+offset run's 250 s, in each of the 156 runs that search. Newton's iteration
+failed even when started at the exact operating point (.nodeset of every node
+from a converged op, tt), and converged at once with a 100 GOhm shunt on every
+node added: with both, the search's 16 ops took 6 s (a copy of the run's deck,
+ngspice alone).
+
+The search now solves one op with the shunt, and its node voltages start the
+op of every code and of the bench's own deck of the drawn filter (fc, offset,
+thd, noise, function, headroom, psrr, step and the model's fc); the start-up
+deck and the decks that run a schematic copy are left as they were. Against
+the sign-off run of commit 54e4422, every chosen code is the same, fc moves
+by at most 0.011 % (slow, -40 C, 1.08 V), THD by 0.01 dB and each seed's
+offset by under 1 uV, and the offset deck of seed 14 converges. The main job
+now runs its four benches side by side. .ci/run on a clean clone of commit
+bc2a1d5 took 29 minutes: 283 s for the main job (1122 s before) and 1028 s
+for the spec group of the sign-off run (6162 s before).

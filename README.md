@@ -37,13 +37,10 @@ The trim code is chosen once per process corner at 27 C and 1.2 V with the
 
 The filter core (both integrators with their resistors and banks) is drawn
 and every row runs on its capacitance-only extraction, except where the table
-says otherwise. The extracted figures come from the sign-off run of `.ci/run` (`signoff run
-signoff/conveyor_lowpass.toml`) on commit c427672, except the start-up row,
-whose held case failed to converge there at tt and slow and was rerun with
-`signoff sim` after the fix, and the offset row, which comes from the sign-off
-run of `.ci/run` on commit 54e4422, the first to judge it at all three
-corners. The model rows of the extracted column come from
-that run's model bench. The schematic figures come from `make schematic-run`
+says otherwise. The extracted figures come from the sign-off run of `.ci/run`
+(`signoff run` on signoff/conveyor_lowpass.toml, and on filter_core.toml for
+the core's own span) on commit bc2a1d5, the model rows of the extracted column
+from that run's model bench. The schematic figures come from `make schematic-run`
 (the same configuration with the core left on its schematic) on commit
 b409010, before the conveyor rework, and were not rerun.
 Rows marked open stand in `signoff/pending`. Where a row has four supply and
@@ -54,7 +51,7 @@ and fast_hot.
 |---|---|---|---|---|
 | fc, MHz | 9.4 to 10.6 | 9.63-10.23, 9.58-10.34, 9.75-10.34 | 9.60-10.34, 9.63-10.44, 9.53-10.21 | met |
 | fc through a 45 Ohm driver, MHz | 9.4 to 10.6 | 9.73-10.37, 9.69-10.46, 9.87-10.50 | 9.70-10.47, 9.72-10.56, 9.64-10.36 | met |
-| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.52-10.10, 9.47-10.21, 9.63-10.19 | 9.50-10.21, 9.54-10.32, 9.42-10.07 | met |
+| fc through a 55 Ohm driver, MHz | 9.4 to 10.6 | 9.52-10.10, 9.47-10.21, 9.63-10.19 | 9.50-10.21, 9.54-10.32, 9.42-10.06 | met |
 | fc over 30 seeds at the held code, mean -+ 3 sigma, MHz (tt) | 9.4 to 10.6 | 9.64-10.52 | 9.76-10.49 | met |
 | gain at 1 MHz, dB | -0.5 to 0.5 | -0.28-0.07, -0.30-0.10, -0.26-0.07 | -0.20-0.21, -0.20-0.23, -0.20-0.18 | met |
 | peaking, dB | at most 0.5 | 0.04, 0.05, 0.04 | 0.09, 0.11, 0.06 | met |
@@ -64,7 +61,7 @@ and fast_hot.
 | THD at 1 MHz, 200 mVpp, dB | at most -45 | -57.8, -48.6, -46.2 | -55.0, -56.3, -46.2 | met |
 | THD at slow, 1.08 V, 125 C, dB | at most -45 | -45.4 | -49.0 | met |
 | noise, 100 kHz to 20 MHz, uVrms | at most 250 | 197, 183, 220 | 189, 173, 211 | met |
-| offset, mean -+ 3 sigma of 30 seeds, mV | -25 to 25 | -12.3 to 13.25 (tt only) | -12.9 to 10.6, 0.6 to 26.6 (29 seeds), -34.4 to -12.4 | open (missed at slow_cold and fast_hot) |
+| offset, mean -+ 3 sigma of 30 seeds, mV | -25 to 25 | -12.3 to 13.25 (tt only) | -13.1 to 10.8, 0.6 to 26.5, -34.5 to -12.2 | open (missed at slow_cold and fast_hot) |
 | power, mW (tt) | at most 4 | 1.66 | 1.70 | met |
 | headroom, mV (slow_cold) | at least 0 | -213.6 | 13.8 | met |
 | function margin, dB | at least 0 | 0.44, 0.41, 0.49 | 0.47, 0.49, 0.47 | met |
@@ -74,7 +71,7 @@ and fast_hot.
 | x overshoot, ccii_neg, % | at most 20 | 0.22, 0.13, 0.33 | 0.24, 0.23, 0.25 | met |
 | x overshoot, buffer, % | at most 20 | 0.23, 0.17, 0.35 | 0.20, 0.17, 0.21 | met |
 | error budget against ngspice, largest error, % (conveyor block benches) | at most 20 | 6.3, 7.0, 5.9 | 13.8, 18.2, 10.9 | met |
-| model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.77, 3.18, 0.47 | open |
+| model fc against transistors, % | at most 3 | 0.35, 1.48, 1.70 | 1.77, 3.17, 0.47 | open |
 | model trim span (the model's 16 codes) | at least 1.6667 | 1.778, 1.770, 1.718 | 1.756, 1.765, 1.662 | open |
 | model THD at 1 MHz, 200 mVpp, dB (stretch) | at most -55 | -54.8, -45.0, -57.2 | -52.8, -49.8, -54.5 | missed, gates nothing |
 | core trim span, drawn core alone at 27 C, 1.2 V (filter_core.toml) | at least 1.6667 |  | 1.701, 1.729, 1.648 | open |
@@ -96,14 +93,12 @@ the conveyor rework below took the span back (failure log). The step is kept
 met. The codes held at 27 C and 1.2 V are 3, 8 and 15 at slow, tt and fast, so
 the fast corner sits at the bank's last code. x of ccii_pos at slow, 1.08 V,
 125 C follows 89.6 % of the y step, short of the 90 % at which a step counts as
-followed, so its overshoot reads 100 %. The model's fc is 3.18 % from the
+followed, so its overshoot reads 100 %. The model's fc is 3.17 % from the
 transistors' at slow and its own span 1.662 at fast, both just outside their
 rows since the rework. The output offset misses 25 mV at slow_cold
-(26.6 mV) and at fast_hot (34.4 mV), mean magnitude plus 3 sigma over the
-seeds. Seed 14 at slow_cold gives no value, because the offset deck's
-operating point does not converge there, so that corner counts 29 seeds and
-signoff reports the row as an error. Most of the offset is systematic, from
-the conveyors' PMOS mirrors (failure log).
+(26.5 mV) and at fast_hot (34.5 mV), mean magnitude plus 3 sigma over the
+30 seeds. Most of it is systematic, from the conveyors' PMOS mirrors (failure
+log).
 
 ccii_neg has no cascode under its gate node any more. Its PMOS mirror (T3 to
 T6) runs at L = 0.5 um, so that T3's current follows its drain voltage less,
@@ -147,9 +142,9 @@ build/layout/filter_core.gds, and then measures LU.b and the wide-metal
 spacing rules with the project's own scripts in layout/. signoff/filter_core.toml
 judges the core alone: DRC with the kit's deck, LVS against the circuits, a
 capacitance-only extraction and the core's trim span. The core is 314 um by
-352 um (110,500 um^2). The MIM array of both banks, with its dummy ring and
-the switches, takes 312 um by 224 um; ccii_pos 86 um by 69 um; ccii_neg
-142 um by 83 um; the resistor row 56 um by 20 um. The bias tree and the
+379 um (118,800 um^2). The MIM array of both banks, with its dummy ring and
+the switches, takes 312 um by 228 um; ccii_pos 86 um by 69 um; ccii_neg
+142 um by 106 um; the resistor row 56 um by 20 um. The bias tree and the
 buffer are not drawn.
 
 ## Sign-off
@@ -176,9 +171,11 @@ make test
 ```
 
 `.ci/run` runs both for CI, the main job first, so a broken main job fails CI
-as well. The whole run took 137 minutes on eight cores on commit 54e4422,
-most of it in the 30 mismatch seeds of fc at tt and of the offset at each of
-the three corners on the extracted core. `make sizes`
+as well. The whole run took 29 minutes on eight cores on commit bc2a1d5:
+5 minutes for the main job and 17 for the sign-off run's specification rows,
+most of them in the 30 mismatch seeds of fc at tt and of the offset at each of
+the three corners. Each bench run solves the trim search's operating point
+once and starts its other operating points from it (failure log). `make sizes`
 prints the sizes that `design/sizing.py` derives from the gm/ID tables beside
 those in `circuits/` and checks circuits/trim_bank.spice against its
 generator, design/trim_bank.py. `make tables` rebuilds the tables, and `make
