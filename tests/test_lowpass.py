@@ -194,7 +194,7 @@ vsupply#branch = -1.300000e-04
 """
 
 
-def test_read_nodes_keeps_the_filter_nodes(tmp_path):
+def test_read_nodes_drops_internal_nodes_and_branch_currents(tmp_path):
     path = tmp_path / "search_op.nodes"
     path.write_text(PRINT_ALL)
     nodes = lowpass.read_nodes(path)
