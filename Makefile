@@ -122,11 +122,12 @@ model-records: | build
 		"make model-records (signoff sim model at tt, slow_cold and fast_hot), commit $$(git rev-parse --short HEAD)" || status=1; \
 	grep -h 'missed' model/records.csv; exit $$status
 
-# the drawn filter core, with the project's own latch-up and wide-metal checks
+# the drawn filter core, with the project's own latch-up, wide-metal and TopVia1 enclosure checks
 layout: | build
 	$(PYTHON) layout/filter_core.py build/layout/filter_core.gds
 	$(PYTHON) layout/check_latchup.py build/layout/filter_core.gds
 	$(PYTHON) layout/check_wide_metal.py build/layout/filter_core.gds
+	$(PYTHON) layout/check_topvia.py build/layout/filter_core.gds
 
 # the main configuration with the core on its schematic, for the comparison in the README
 schematic-run: | build

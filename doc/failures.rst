@@ -1096,3 +1096,18 @@ offset by under 1 uV, and the offset deck of seed 14 converges. The main job
 now runs its four benches side by side. .ci/run on a clean clone of commit
 bc2a1d5 took 29 minutes: 283 s for the main job (1122 s before) and 1028 s
 for the spec group of the sign-off run (6162 s before).
+
+TopVia1 past the end of the vss ring
+------------------------------------
+
+The vss ring of the MIM array is TopMetal1, open at the bottom where the v1
+bus leaves between the two middle columns. The tabs of the two ring dummies
+beside the opening are as wide as their sites and reach 0.82 um past the
+ring's ends, and their TopVia1 rows filled the whole tab, so the last via of
+each lay half outside the metal: -0.21 um of enclosure against TV1.d's
+0.42 um, at (248.77, 160.84) and (254.61, 160.84). The kit's deck, run in
+full on the core, does not flag a via that crosses the metal's edge, and
+neither did the sign-off run's DRC. Each tab's vias now fill only the part of
+the tab that its ring box covers by 0.42 um, which drops one via from each of
+the two tabs, and layout/check_topvia.py in `make layout` requires every
+TopVia1 to lie inside TopMetal1 shrunk by 0.42 um.

@@ -141,6 +141,11 @@ def via_fill(cell, layer, x0, y0, x1, y1, size=0.19, space=0.29, inset=0.06):
             box(cell, layer, x, y, x + size, y + size)
 
 
+def overlap(a, b):
+    # area shared by two boxes given as (x0, y0, x1, y1)
+    return max(0.0, min(a[2], b[2]) - max(a[0], b[0])) * max(0.0, min(a[3], b[3]) - max(a[1], b[1]))
+
+
 def stack(cell, bottom, top, x0, y0, x1, y1):
     # metals from bottom to top over the box, with the vias between each pair
     low, high = METALS.index(bottom), METALS.index(top)
@@ -848,6 +853,8 @@ PLATE_SPACE = 0.6
 LANDING = 1.8
 PAD = 1.0
 TM1_SPACE = 1.64
+TV1_ENCLOSURE = 0.42        # TopMetal1 round each TopVia1 (TV1.d)
+TV1_M5_INSET = 0.12         # Metal5 round each TopVia1 of a tab, over TV1.c's 0.10
 STRAP_HALF = 1.0
 
 # sites of the bits; every other site of a bank's rows takes its fixed part
@@ -1054,7 +1061,19 @@ def draw_banks(library):
             low, high = tm1_band(row)
             box(cell, TM1, tm1[(row, BANK_COLUMNS - 1)][2] - 1.0, low, bus_right, high)
 
-    # ring dummies: tabs outward under the vss ring
+    # the vss ring on TopMetal1, open at the bottom for the v1 bus between the middle columns
+    left, right = x[-1] - 1.7, x[BANK_COLUMNS] + PLATE + 1.7
+    bottom, top = y[-1] - 1.7, y[rows] + PLATE + 1.7
+    vss_ring = [(left, bottom, x[-1] + 3.0, top),
+                (x[BANK_COLUMNS] + PLATE - 3.0, bottom, right, top),
+                (left, y[rows] + PLATE - 3.0, right, top),
+                (left, bottom, tm1[(-1, BANK_COLUMNS - 1)][2], y[-1] + 3.0),
+                (tm1[(-1, BANK_COLUMNS)][0], bottom, right, y[-1] + 3.0)]
+    for ring_box in vss_ring:
+        box(cell, TM1, *ring_box)
+
+    # ring dummies: tabs outward under the vss ring, with vias only where the ring covers
+    # them by TV1_ENCLOSURE (the tabs beside the opening reach past the ring's ends)
     for r, c in ring:
         if r == -1:
             tab = (x[c], y[r] - 1.4, x[c] + PLATE, y[r])
@@ -1065,14 +1084,12 @@ def draw_banks(library):
         else:
             tab = (x[c] + PLATE, y[r], x[c] + PLATE + 1.4, y[r] + PLATE)
         box(cell, M5, *tab)
-        via_fill(cell, VIA[(M5, TM1)], *tab, 0.42, 0.84, 0.12)
-    left, right = x[-1] - 1.7, x[BANK_COLUMNS] + PLATE + 1.7
-    bottom, top = y[-1] - 1.7, y[rows] + PLATE + 1.7
-    box(cell, TM1, left, bottom, x[-1] + 3.0, top)
-    box(cell, TM1, x[BANK_COLUMNS] + PLATE - 3.0, bottom, right, top)
-    box(cell, TM1, left, y[rows] + PLATE - 3.0, right, top)
-    box(cell, TM1, left, bottom, tm1[(-1, BANK_COLUMNS - 1)][2], y[-1] + 3.0)
-    box(cell, TM1, tm1[(-1, BANK_COLUMNS)][0], bottom, right, y[-1] + 3.0)
+        cover = max(vss_ring, key=lambda ring_box: overlap(tab, ring_box))
+        via_fill(cell, VIA[(M5, TM1)],
+                 max(tab[0] + TV1_M5_INSET, cover[0] + TV1_ENCLOSURE),
+                 max(tab[1] + TV1_M5_INSET, cover[1] + TV1_ENCLOSURE),
+                 min(tab[2] - TV1_M5_INSET, cover[2] - TV1_ENCLOSURE),
+                 min(tab[3] - TV1_M5_INSET, cover[3] - TV1_ENCLOSURE), 0.42, 0.84, 0.0)
 
     # vss shields between rows of the two banks, tied at the ring
     for k in range(rows - 1):

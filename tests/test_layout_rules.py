@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import check_latchup  # noqa: E402
+import check_topvia  # noqa: E402
 import check_wide_metal  # noqa: E402
 
 
@@ -117,3 +118,56 @@ def test_wide_metal_missing_or_empty_layout(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02")
     assert check_wide_metal.main([str(tmp_path / "garbled.gds")]) == 1
     assert check_wide_metal.main([str(write(tmp_path / "empty.gds", []))]) == 1
+
+
+# TopMetal1 round each TopVia1
+
+def topvia(x, y):
+    return [((125, 0), (x, y, x + 0.42, y + 0.42))]
+
+
+def topmetal(x0, y0, x1, y1):
+    return [((126, 0), (x0, y0, x1, y1))]
+
+
+@pytest.mark.parametrize("metal, passes, found", [
+    ((-0.42, -0.42, 0.84, 0.84), True, None),
+    ((-0.41, -0.42, 0.84, 0.84), False, 0.41),
+    ((-0.42, -0.42, 0.84, 0.83), False, 0.41),
+    ((-0.42, -0.42, 0.21, 0.84), False, -0.21),
+    ((5.0, 5.0, 6.0, 6.0), False, -check_topvia.RANGE_UM),
+])
+def test_topvia_enclosure(tmp_path, metal, passes, found):
+    path = write(tmp_path / "via.gds", topvia(0, 0) + topmetal(*metal))
+    assert check_topvia.main([str(path)]) == (0 if passes else 1)
+    count, missed, _ = check_topvia.check(path)
+    assert count == 1
+    if passes:
+        assert missed == []
+    else:
+        assert [enclosure for _, enclosure in missed] == [pytest.approx(found, abs=0.001)]
+
+
+def test_topvia_metal_of_two_abutting_boxes(tmp_path):
+    # the via straddles the seam of two boxes that together enclose it by 0.42 um
+    metal = topmetal(-0.42, -0.42, 0.2, 0.84) + topmetal(0.2, -0.42, 0.84, 0.84)
+    assert check_topvia.main([str(write(tmp_path / "seam.gds", topvia(0, 0) + metal))]) == 0
+
+
+def test_topvia_each_via_its_own_figure_in_both_orders(tmp_path):
+    # one via 0.30 um from the metal's right edge, one 0.10 um past its left edge
+    near, far = topvia(9.28, 0), topvia(-0.2, 0)
+    for vias in (near + far, far + near):
+        path = write(tmp_path / "two.gds", vias + topmetal(-0.1, -0.5, 10.0, 1.0))
+        _, missed, dbu = check_topvia.check(path)
+        figures = sorted((box.left * dbu, enclosure) for box, enclosure in missed)
+        assert figures == [(pytest.approx(-0.2), pytest.approx(-0.1, abs=0.001)),
+                           (pytest.approx(9.28), pytest.approx(0.3, abs=0.001))]
+
+
+def test_topvia_missing_or_empty_layout(tmp_path):
+    assert check_topvia.main([str(tmp_path / "missing.gds")]) == 1
+    (tmp_path / "garbled.gds").write_bytes(b"not a layout")
+    assert check_topvia.main([str(tmp_path / "garbled.gds")]) == 1
+    assert check_topvia.main([str(write(tmp_path / "empty.gds", topmetal(0, 0, 1, 1)))]) == 1
+    assert check_topvia.main([str(write(tmp_path / "other.gds", topvia(0, 0) + topmetal(-1, -1, 2, 2))), "nocell"]) == 1
