@@ -45,6 +45,21 @@ def region(layout, cell, layer):
     return found
 
 
+def command(arguments, usage, check, report):
+    """The command line of a rule script: check(LAYOUT.gds [CELL]), then report(*its result),
+    which prints and returns 0 where the rule is met; 2 for wrong use, 1 for a layout that
+    cannot be read or judged."""
+    if not 1 <= len(arguments) <= 2:
+        print(usage.strip(), file=sys.stderr)
+        return 2
+    try:
+        result = check(*arguments)
+    except LayoutError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return report(*result)
+
+
 def read_layers(path, layers, name=None):
     layout = db.Layout()
     try:
@@ -100,15 +115,7 @@ def check(path, name=None):
     return worst_distance(nplus, ties, dbu, 2 * LIMIT_UM), [box for box in (p.bbox() for p in outside.each())], dbu
 
 
-def main(arguments):
-    if not 1 <= len(arguments) <= 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    try:
-        worst, boxes, dbu = check(*arguments)
-    except LayoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def report(worst, boxes, dbu):
     shown = "over 40" if math.isinf(worst) else f"{worst:.2f}"
     print(f"lub_worst_um = {shown}")
     for box in boxes:
@@ -116,6 +123,10 @@ def main(arguments):
               f"to ({box.right * dbu:.2f}, {box.top * dbu:.2f})")
     print("LU.b " + ("met" if not boxes else "missed"))
     return 0 if not boxes else 1
+
+
+def main(arguments):
+    return command(arguments, __doc__, check, report)
 
 
 if __name__ == "__main__":

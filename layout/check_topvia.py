@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-from check_latchup import LayoutError, read_layers
+from check_latchup import LayoutError, command, read_layers
 
 ENCLOSURE_UM = 0.42
 
@@ -52,21 +52,17 @@ def check(path, name=None):
     return vias.count(), found, dbu
 
 
-def main(arguments):
-    if not 1 <= len(arguments) <= 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    try:
-        count, found, dbu = check(*arguments)
-    except LayoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def report(count, found, dbu):
     for box, distance in found:
         print(f"TV1.d: {distance:.3f} um, under {ENCLOSURE_UM:g} um, at "
               f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})")
     print(f"topvia1_polygons = {count}")
     print(f"tv1d_violations = {len(found)}")
     return 0 if not found else 1
+
+
+def main(arguments):
+    return command(arguments, __doc__, check, report)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from check_latchup import LayoutError, read_layers
+from check_latchup import LayoutError, command, read_layers
 
 
 class Rule(NamedTuple):
@@ -50,15 +50,7 @@ def check(path, name=None):
     return found, dbu
 
 
-def main(arguments):
-    if not 1 <= len(arguments) <= 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    try:
-        found, dbu = check(*arguments)
-    except LayoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def report(found, dbu):
     count = 0
     for rule in RULES:
         for box, distance in found[rule.name]:
@@ -67,6 +59,10 @@ def main(arguments):
                   f"({box.left * dbu:.2f}, {box.bottom * dbu:.2f}) to ({box.right * dbu:.2f}, {box.top * dbu:.2f})")
     print(f"wide_metal_violations = {count}")
     return 0 if count == 0 else 1
+
+
+def main(arguments):
+    return command(arguments, __doc__, check, report)
 
 
 if __name__ == "__main__":

@@ -166,6 +166,7 @@ def test_topvia_each_via_its_own_figure_in_both_orders(tmp_path):
 
 
 def test_topvia_missing_or_empty_layout(tmp_path):
+    assert check_topvia.main([]) == 2
     assert check_topvia.main([str(tmp_path / "missing.gds")]) == 1
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
     assert check_topvia.main([str(tmp_path / "garbled.gds")]) == 1
