@@ -1105,9 +1105,9 @@ bus leaves between the two middle columns. The tabs of the two ring dummies
 beside the opening are as wide as their sites and reach 0.82 um past the
 ring's ends, and their TopVia1 rows filled the whole tab, so the last via of
 each lay half outside the metal: -0.21 um of enclosure against TV1.d's
-0.42 um, at (248.77, 160.84) and (254.61, 160.84). The kit's deck, run in
-full on the core, does not flag a via that crosses the metal's edge, and
-neither did the sign-off run's DRC. Each tab's vias now fill only the part of
-the tab that its ring box covers by 0.42 um, which drops one via from each of
-the two tabs, and layout/check_topvia.py in `make layout` requires every
-TopVia1 to lie inside TopMetal1 shrunk by 0.42 um.
+0.42 um, at (248.77, 160.84) and (254.61, 160.84). The kit's DRC deck, run
+with its default rule tables on the core, does not flag a via that crosses the
+metal's edge, and neither did the sign-off run's DRC. Each tab's vias now fill
+only the part of the tab that its ring box covers by 0.42 um, which drops one
+via from each of the two tabs, and layout/check_topvia.py in `make layout`
+requires every TopVia1 to lie inside TopMetal1 shrunk by 0.42 um.

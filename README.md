@@ -138,17 +138,17 @@ model/records.csv.
 
 `make layout` runs layout/filter_core.py, which draws the core with gdstk from
 the kit's PCells (made one at a time by KLayout) into
-build/layout/filter_core.gds, and then measures LU.b, the wide-metal
-spacing rules and TV1.d (0.42 um of TopMetal1 round each TopVia1) with the
-project's own scripts in layout/. The kit's deck, run in full on the core,
-reports no TV1.d error for a via that reaches past the metal's edge, so the
-script requires every via to lie inside the metal shrunk by 0.42 um. signoff/filter_core.toml
-judges the core alone: DRC with the kit's deck, LVS against the circuits, a
-capacitance-only extraction and the core's trim span. The core is 314 um by
-379 um (118,800 um^2). The MIM array of both banks, with its dummy ring and
-the switches, takes 312 um by 228 um; ccii_pos 86 um by 69 um; ccii_neg
-142 um by 106 um; the resistor row 56 um by 20 um. The bias tree and the
-buffer are not drawn.
+build/layout/filter_core.gds, and then measures LU.b, the wide-metal spacing
+rules and TV1.d (0.42 um of TopMetal1 round each TopVia1) with the project's
+own scripts in layout/. The kit's DRC deck, run with its default rule tables
+on the core, reports no TV1.d error for a via that reaches past the metal's
+edge, so the script requires every via to lie inside the metal shrunk by
+0.42 um. signoff/filter_core.toml judges the core alone: DRC with the kit's
+deck, LVS against the circuits, a capacitance-only extraction and the core's
+trim span. The core is 314 um by 379 um (118,800 um^2). The MIM array of both
+banks, with its dummy ring and the switches, takes 312 um by 228 um; ccii_pos
+86 um by 69 um; ccii_neg 142 um by 106 um; the resistor row 56 um by 20 um.
+The bias tree and the buffer are not drawn.
 
 ## Sign-off
 
