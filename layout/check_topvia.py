@@ -15,7 +15,7 @@ ENCLOSURE_UM = 0.42
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-# the search for one via's enclosure looks this far either side of the limit
+# the search for one via's enclosure spans -RANGE_UM to +RANGE_UM
 RANGE_UM = 1.0
 
 
@@ -25,8 +25,9 @@ def inside(via, metal, enclosure):
 
 
 def enclosure(via, metal, dbu):
-    """Largest enclosure of one via by the metal, in um, to one database unit; a via
-    partly outside reads negative, one wholly outside reads -RANGE_UM or less."""
+    """Largest enclosure of one via by the metal, in um, to one database unit: how far the
+    metal can shrink (grow, where negative) with the via still inside it. A via that crosses
+    the metal's edge reads negative; the reading stops at -RANGE_UM."""
     frame = via.bbox().enlarged(round(3 * RANGE_UM / dbu))
     local = metal & db.Region(frame)
     low, high = -round(RANGE_UM / dbu), round(RANGE_UM / dbu)
