@@ -300,9 +300,9 @@ Layout
 The core is drawn by layout/filter_core.py (`make layout`) and judged by
 signoff/filter_core.toml: zero errors in the kit's DRC deck, an LVS match of
 its 134 devices, and a capacitance-only extraction of 2.8 pF of wiring. The
-project's own scripts (`make layout`) find LU.b met (every N+ area within
-11.7 um of a substrate tie), no wide-metal spacing violation, and all 598
-TopVia1 cuts inside TopMetal1 by at least 0.42 um (TV1.d).
+project's own scripts (`make layout` on commit 7b2841c) find LU.b met (every
+N+ area within 11.7 um of a substrate tie), no wide-metal spacing violation,
+and all 598 TopVia1 cuts inside TopMetal1 by at least 0.42 um (TV1.d).
 
 .. list-table::
    :header-rows: 1
